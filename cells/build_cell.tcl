@@ -1,0 +1,32 @@
+# CELL=name GDS=file magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/build_cell.tcl
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require filpair
+source [file join $root cells test_cells.tcl]
+
+if {![info exists env(CELL)] || ![info exists env(GDS)]} {
+    puts stderr "build_cell: set CELL and GDS"
+    exit 1
+}
+set cell $env(CELL)
+set gds $env(GDS)
+if {![dict exists $test_cells $cell]} {
+    puts stderr "build_cell: no test cell named $cell"
+    exit 1
+}
+lassign [dict get $test_cells $cell] procedure parameters
+
+units internal
+snap internal
+cellname rename (UNNAMED) $cell
+load $cell
+if {[catch {filpair::$procedure {*}$parameters} drawn]} {
+    puts stderr "build_cell: $cell: $drawn"
+    exit 1
+}
+dict for {net pin} [dict get $drawn pins] {
+    filpair::pin $net {*}$pin
+}
+select top cell
+gds write $gds
+quit -noprompt

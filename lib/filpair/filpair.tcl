@@ -1,0 +1,14 @@
+package provide filpair 0.1
+
+namespace eval filpair {
+    variable here [file dirname [file normalize [info script]]]
+    # placement of the primitive being drawn: origin and vertical sense
+    variable place {0 0 1}
+}
+
+source [file join $filpair::here rules.tcl]
+source [file join $filpair::here params.tcl]
+source [file join $filpair::here paint.tcl]
+source [file join $filpair::here fet_row.tcl]
+source [file join $filpair::here guard_ring.tcl]
+source [file join $filpair::here cc_pair.tcl]

@@ -1,0 +1,73 @@
+# closed substrate or well tap ring around a box
+
+namespace eval filpair {}
+
+proc filpair::guard_ring_defaults {} {
+    return {box {} type {} width 0.34 net auto}
+}
+
+proc filpair::guard_ring_check {who arglist} {
+    set p [options $who [guard_ring_defaults] $arglist]
+    dict with p {}
+    require_choice $who type $type {n p}
+    require_number $who width $width [expr {$filpair::rule(licon.1) + 2 * $filpair::rule(licon.5c)}]
+    if {[llength $box] != 4} {
+        error "$who: parameter box must be four numbers x0 y0 x1 y1, got \"$box\""
+    }
+    foreach value $box {
+        require_number $who box $value -1e6
+    }
+    lassign $box x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "$who: parameter box must have x1 > x0 and y1 > y0, got \"$box\""
+    }
+    if {$net eq "auto"} {
+        dict set p net [expr {$type eq "p" ? "vss" : "vdd"}]
+    }
+    return $p
+}
+
+proc filpair::guard_ring {args} {
+    set who filpair::guard_ring
+    set p [guard_ring_check $who $args]
+    dict with p {}
+    lassign [rect_units $box] x0 y0 x1 y1
+    set t [u $width]
+    set X0 [expr {$x0 - $t}]
+    set Y0 [expr {$y0 - $t}]
+    set X1 [expr {$x1 + $t}]
+    set Y1 [expr {$y1 + $t}]
+    set sides [list \
+        [list $X0 $Y0 $X1 $y0] [list $X0 $y1 $X1 $Y1] \
+        [list $X0 $y0 $x0 $y1] [list $x1 $y0 $X1 $y1]]
+
+    set tap [expr {$type eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$type eq "p" ? "psc" : "nsc"}]
+    if {$type eq "n"} {
+        paint_rect nwell [grow [list $X0 $Y0 $X1 $Y1] [r difftap.10]]
+    }
+    foreach side $sides {
+        paint_rect $tap $side
+        paint_rect li $side
+        paint_rect m1 $side
+    }
+
+    # contacts stop short of the corners so that each strip is a plain row of cuts
+    set half [expr {[r licon.1] / 2}]
+    set mid [expr {$t / 2}]
+    set clear [expr {max([r ct.2], [r licon.2])}]
+    set cuts [list \
+        [list $x0 [expr {$Y0 + $mid - $half}] $x1 [expr {$Y0 + $mid + $half}]] \
+        [list $x0 [expr {$y1 + $mid - $half}] $x1 [expr {$y1 + $mid + $half}]] \
+        [list [expr {$X0 + $mid - $half}] [expr {$y0 + $clear}] [expr {$X0 + $mid + $half}] [expr {$y1 - $clear}]] \
+        [list [expr {$x1 + $mid - $half}] [expr {$y0 + $clear}] [expr {$x1 + $mid + $half}] [expr {$y1 - $clear}]]]
+    foreach cut $cuts {
+        paint_rect $contact $cut
+        paint_rect mcon $cut
+    }
+
+    return [dict create type $type net $net box $box \
+        bbox [rect_um [to_cell [list $X0 $Y0 $X1 $Y1]]] \
+        ring [lmap side $sides {rect_um [to_cell $side]}] \
+        pins [dict create $net [list m1 [rect_um [to_cell [lindex $sides 0]]]]]]
+}

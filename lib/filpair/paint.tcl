@@ -1,0 +1,82 @@
+# painting in grid units through the current placement
+
+namespace eval filpair {}
+
+# run body with the origin moved to (x, y) and, with flip 1, the y axis turned over
+proc filpair::placed {x y flip body} {
+    variable place
+    set saved $place
+    lassign $place ox oy sense
+    set place [list [expr {$ox + $x}] [expr {$oy + $sense * $y}] [expr {$flip ? -$sense : $sense}]]
+    try {
+        uplevel 1 $body
+    } finally {
+        set place $saved
+    }
+}
+
+# a rectangle in local grid units as it lands in the cell
+proc filpair::to_cell {rect} {
+    variable place
+    lassign $place ox oy sense
+    lassign $rect x0 y0 x1 y1
+    set ya [expr {$oy + $sense * $y0}]
+    set yb [expr {$oy + $sense * $y1}]
+    return [list [expr {$ox + min($x0, $x1)}] [expr {min($ya, $yb)}] \
+                 [expr {$ox + max($x0, $x1)}] [expr {max($ya, $yb)}]]
+}
+
+proc filpair::paint_rect {layer rect} {
+    lassign [to_cell $rect] x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "filpair: empty $layer rectangle $rect"
+    }
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# a port label on a rectangle given in um, in cell coordinates
+proc filpair::pin {name layer rect} {
+    lassign [rect_units $rect] x0 y0 x1 y1
+    box values $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# rectangle helpers on grid units
+proc filpair::grow {rect dx {dy ""}} {
+    if {$dy eq ""} {
+        set dy $dx
+    }
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {$x0 - $dx}] [expr {$y0 - $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+proc filpair::union {args} {
+    set rects [concat {*}$args]
+    lassign [lindex $rects 0] x0 y0 x1 y1
+    foreach rect [lrange $rects 1 end] {
+        lassign $rect a b c d
+        set x0 [expr {min($x0, $a)}]
+        set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]
+        set y1 [expr {max($y1, $d)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc filpair::rect_um {rect} {
+    return [lmap value $rect {um $value}]
+}
+
+proc filpair::rect_units {rect} {
+    return [lmap value $rect {u $value}]
+}
+
+# Magic draws a via as its cut grown by the lower metal's enclosure
+
+# a contact cut of the given rule size centred on (cx, cy)
+proc filpair::square {cx cy size} {
+    set half [expr {$size / 2}]
+    return [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx - $half + $size}] [expr {$cy - $half + $size}]]
+}
