@@ -8,7 +8,7 @@ LIB   := $(wildcard lib/filpair/*.tcl)
 
 .PHONY: all layouts schematics test unit signoff pending clean
 
-all: layouts
+all: layouts schematics
 
 layouts: $(GDS)
 

@@ -32,8 +32,8 @@ proc filpair::require_number {who name value min {unit um}} {
     if {![string is double -strict $value]} {
         error "$who: parameter $name must be a number, got \"$value\""
     }
-    if {$value < $min} {
-        error "$who: parameter $name must be at least $min $unit, got $value"
+    if {$value < $min - 1e-9} {
+        error "$who: parameter $name must be at least [format %.6g $min] $unit, got $value"
     }
 }
 

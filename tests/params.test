@@ -1,0 +1,150 @@
+set argv {}
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests stub_magic.tcl]
+lappend auto_path [file join $root lib]
+package require filpair
+
+# a call that must fail, naming the parameter, and paint nothing
+proc refused {call pattern} {
+    stub::reset
+    set failed [catch {uplevel 1 $call} message]
+    set painted [stub::painted]
+    if {!$failed} {
+        return "accepted"
+    }
+    if {![string match $pattern $message]} {
+        return "wrong message: $message"
+    }
+    if {$painted} {
+        return "painted $painted shapes before failing"
+    }
+    return refused
+}
+
+proc accepted {call} {
+    stub::reset
+    if {[catch {uplevel 1 $call} message]} {
+        return "refused: $message"
+    }
+    return [expr {[stub::painted] > 0 ? "drawn" : "nothing drawn"}]
+}
+
+set pair {-w 4 -l 1 -fingers 8}
+
+test cc_pair-w-inside {W at the smallest binned width} -body {
+    accepted {filpair::cc_pair {*}[dict replace $pair -w 0.42]}
+} -result drawn
+test cc_pair-w-past {W one grid step under the smallest width} -body {
+    refused {filpair::cc_pair {*}[dict replace $pair -w 0.415]} {*parameter w must be at least 0.42*}
+} -result refused
+test cc_pair-l-inside {L at the smallest length} -body {
+    accepted {filpair::cc_pair {*}[dict replace $pair -l 0.15]}
+} -result drawn
+test cc_pair-l-past {L one grid step under the smallest length} -body {
+    refused {filpair::cc_pair {*}[dict replace $pair -l 0.145]} {*parameter l must be at least 0.15*}
+} -result refused
+test cc_pair-fingers-inside {four fingers a device, two a row} -body {
+    accepted {filpair::cc_pair {*}[dict replace $pair -fingers 4]}
+} -result drawn
+test cc_pair-fingers-two {two fingers a device leave one a row, which cannot end on the source} -body {
+    refused {filpair::cc_pair {*}[dict replace $pair -fingers 2]} {*parameter fingers must be a multiple of 4*}
+} -result refused
+test cc_pair-fingers-zero {no fingers} -body {
+    refused {filpair::cc_pair {*}[dict replace $pair -fingers 0]} {*parameter fingers must be positive*}
+} -result refused
+test cc_pair-fingers-odd {odd finger count} -body {
+    refused {filpair::cc_pair {*}[dict replace $pair -fingers 3]} {*parameter fingers must be even*}
+} -result refused
+test cc_pair-fingers-fraction {fingers not a whole number} -body {
+    refused {filpair::cc_pair {*}[dict replace $pair -fingers 4.5]} {*parameter fingers must be a whole number*}
+} -result refused
+test cc_pair-w-text {W not a number} -body {
+    refused {filpair::cc_pair {*}[dict replace $pair -w four]} {*parameter w must be a number*}
+} -result refused
+test cc_pair-l-missing {L left out} -body {
+    refused {filpair::cc_pair -w 4 -fingers 8} {*parameter l is missing*}
+} -result refused
+test cc_pair-dummies-zero {a row with no dummy} -body {
+    refused {filpair::cc_pair {*}$pair -dummies 0} {*parameter dummies must be positive*}
+} -result refused
+test cc_pair-unknown {an option the procedure does not have} -body {
+    refused {filpair::cc_pair {*}$pair -width 4} {*unknown option -width*}
+} -result refused
+test cc_pair-odd-options {a value without its option} -body {
+    refused {filpair::cc_pair {*}$pair -dummies} {*-name value pairs*}
+} -result refused
+
+test check-fingers-two {the shared finger check takes two} -body {
+    filpair::require_count test fingers 2 1
+} -result {}
+test check-fingers-zero {the shared finger check refuses zero} -body {
+    list [catch {filpair::require_count test fingers 0 1} message] $message
+} -result {1 {test: parameter fingers must be positive, got 0}}
+test check-fingers-three {the shared finger check refuses three} -body {
+    list [catch {filpair::require_count test fingers 3 1} message] $message
+} -result {1 {test: parameter fingers must be even, got 3}}
+
+set row {-type n -w 1 -l 0.15 -pattern dAABBd}
+test fet_row-inside {plain row} -body {
+    accepted {filpair::fet_row {*}$row}
+} -result drawn
+test fet_row-w-past {W under the smallest width} -body {
+    refused {filpair::fet_row {*}[dict replace $row -w 0.415]} {*parameter w must be at least 0.42*}
+} -result refused
+test fet_row-l-past {L under the smallest length} -body {
+    refused {filpair::fet_row {*}[dict replace $row -l 0.145]} {*parameter l must be at least 0.15*}
+} -result refused
+test fet_row-type {neither n nor p} -body {
+    refused {filpair::fet_row {*}[dict replace $row -type x]} {*parameter type must be one of n, p*}
+} -result refused
+test fet_row-odd-run {a run of one finger ends on a drain} -body {
+    refused {filpair::fet_row {*}[dict replace $row -pattern dABBAd]} {*run of 1 A fingers*}
+} -result refused
+test fet_row-inner-dummy {a dummy inside the row} -body {
+    refused {filpair::fet_row {*}[dict replace $row -pattern AAdBB]} {*parameter pattern*}
+} -result refused
+test fet_row-empty-pattern {no pattern} -body {
+    refused {filpair::fet_row {*}[dict replace $row -pattern {}]} {*parameter pattern*}
+} -result refused
+test fet_row-missing {pattern left out} -body {
+    refused {filpair::fet_row -type n -w 1 -l 0.15} {*parameter pattern is missing*}
+} -result refused
+
+set ring {-box {0 0 5 5} -type p}
+test guard_ring-inside {ring at its smallest width} -body {
+    accepted {filpair::guard_ring {*}$ring -width 0.29}
+} -result drawn
+test guard_ring-width-past {ring one grid step too narrow for its contacts} -body {
+    refused {filpair::guard_ring {*}$ring -width 0.285} {*parameter width must be at least 0.29*}
+} -result refused
+test guard_ring-box-short {box with three numbers} -body {
+    refused {filpair::guard_ring -box {0 0 5} -type p} {*parameter box must be four numbers*}
+} -result refused
+test guard_ring-box-text {box with a word in it} -body {
+    refused {filpair::guard_ring -box {0 0 five 5} -type p} {*parameter box must be a number*}
+} -result refused
+test guard_ring-box-inverted {box with its corners swapped} -body {
+    refused {filpair::guard_ring -box {5 5 0 0} -type p} {*x1 > x0*}
+} -result refused
+test guard_ring-type {ring type missing} -body {
+    refused {filpair::guard_ring -box {0 0 5 5}} {*parameter type is missing*}
+} -result refused
+test guard_ring-net {the ring's net follows its type} -body {
+    stub::reset
+    list [dict get [filpair::guard_ring {*}$ring] net] [dict get [filpair::guard_ring -box {0 0 5 5} -type n] net]
+} -result {vss vdd}
+
+test rows-eight {rows of the plan's pair} -body {
+    filpair::cc_pair_rows 8 1
+} -result {dAABBBBAAd dBBAAAABBd}
+test rows-four {rows of the smallest pair} -body {
+    filpair::cc_pair_rows 4 2
+} -result {ddAABBdd ddBBAAdd}
+
+test grid-units {um to grid and back} -body {
+    list [filpair::u 0.42] [filpair::um 84] [filpair::u 1.005] [filpair::um -29]
+} -result {84 0.42 201 -0.145}
+
+cleanupTests

@@ -1,0 +1,14 @@
+# stand-ins for Magic's box, paint, label and port, recording every call, so that
+# the library's checks run in tclsh and a test can see whether anything was drawn
+namespace eval stub {
+    variable calls {}
+}
+proc box {args} { lappend stub::calls [list box {*}$args] }
+proc paint {args} { lappend stub::calls [list paint {*}$args] }
+proc label {args} { lappend stub::calls [list label {*}$args] }
+proc port {args} { lappend stub::calls [list port {*}$args] }
+proc stub::reset {} { variable calls; set calls {} }
+proc stub::painted {} {
+    variable calls
+    return [llength [lsearch -all -index 0 $calls paint]]
+}

@@ -1,0 +1,34 @@
+# filpair
+
+filpair is a variable-gain transconductance stage for the SKY130 1.8 V devices, together with
+the Magic Tcl primitive library it is drawn from. The gain cell is an NMOS differential pair with
+a PMOS current-mirror load and an NMOS tail mirror that copies a 10 uA reference into a 100 uA
+tail. A 3-bit code switches binary-weighted NMOS shunts between the mirror's diode node and the
+output, which sets the gain from code 0 (lowest) to code 7 (the plain five-transistor stage).
+The limits that the cell must meet are in signoff/filpair.limits.toml.
+
+The primitive library (lib/filpair) paints its own geometry in Magic. Each procedure checks its
+parameters, draws, and returns the bounding box and pin shapes. doc/primitives.rst describes
+them.
+
+## Set-up
+
+A machine with Magic 8.3, netgen, ngspice 45, KLayout, the sky130A kit under `$PDK_ROOT` and the
+`signoff` command is needed. `signoff` is the project's sign-off tool: only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
+signoff/pending with its reason.
+
+    make          # builds every layout and netlist from source
+    make test     # unit tests, then signoff run signoff/filpair.toml
+
+## Layout
+
+| folder | contents |
+| --- | --- |
+| lib/filpair/ | primitive library (Tcl package for Magic) |
+| cells/ | test-cell table, layout driver, schematic generator and generated schematics |
+| signoff/ | sign-off configuration, copy of the locked limits, pending list |
+| tests/ | unit tests, tests/cases/ (own inputs), tests/fixtures/ (taken from elsewhere), tests/faults/ (patches) |
+| doc/ | primitive reference and design review |
+
+Layouts, extraction output and logs are written under build/ and never committed.
