@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan of the gain cell and its library was reviewed before any layout was drawn. Each
+finding below carries the case that shows it, the change made to the design or its
+verification, and the test or run that covers it in this project. A row whose covering test
+does not exist yet says so, and its item stays in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R1
+     - The bench's DC servo can settle on a false operating point without an error. At sf and
+       27 C, codes 2 and 3, the inverting input was driven to about 405 V and the printed
+       gains were negative. When the DC solve fails, ngspice 45 falls back to a transient
+       operating point and exits 0 with the servo unbalanced.
+     - high
+     - The servo output is limited to 100 mV around the common mode, started by a
+       ``.nodeset`` at the common mode, and followed by a balance check (|v(out) - v(x)| under
+       1 mV, |v(inn) - v(inp)| under 50 mV) that ends the run with an error and no figure.
+     - Not built yet: the benches belong to the gain cell's schematic work.
+   * - R2
+     - Pair dummies that share a diffusion with X, the output or the tail node either short
+       that node to a rail or leave extra devices that the schematic does not have, so LVS
+       fails.
+     - high
+     - Every matched device has an even number of fingers in each row, so every row ends on
+       the source. The pair's dummies have gate and both diffusions on the common source,
+       the load's and the tail mirror's on their rail. ``filpair::fet_row`` refuses an odd
+       run or a dummy inside a row.
+     - LVS of the cc_pair test cells (``signoff run signoff/filpair.toml``, lvs check: three
+       cells pass with the dummies dropped as shorted devices). The mirror load, tail mirror
+       and gain cell are not drawn yet.
+   * - R3
+     - No binding row catches the input pair cut to half width. The top gain, bandwidth,
+       noise and offset all move but stay inside their limits.
+     - high
+     - The row-based fault stays in as a listed miss with its figures. A second fault draws
+       the pair at half width against an unchanged schematic and is caught by LVS. The
+       design is not weakened to catch the first.
+     - Not built yet: both faults need the gain cell (signoff/pending, fault rows).
+   * - R4
+     - The sf corner fails the top gain at low supply with the first sizing (20.9 dB at
+       -40 C and 1.62 V), because both the pair's headroom terms fall at once.
+     - high
+     - Second sizing: load fingers 8 a device and an input common mode of 0.85 V. The
+       crossings study covers five processes, three temperatures and three supplies.
+     - Not built yet: the crossings study (signoff/pending, deliverable:crossings).
+   * - R5
+     - Cutting the tail mirror's gate line gives a singular matrix, so the fault ends in a
+       crash rather than a catch.
+     - medium
+     - The tail fault cuts the strap from the tail drain to the pair's common source, with
+       one entry on gain_top and one on ugb_top.
+     - Not built yet: needs the gain cell (signoff/pending, fault rows).
+   * - R6
+     - A merged device stands for all of a group's fingers, falls in another model bin and
+       draws one mismatch sample, so the planning figures were off.
+     - low
+     - Every sizing and lambda run simulates one instance a finger at the drawn width, as the
+       extracted netlist has them. The test-cell schematics are written the same way.
+     - Schematics: ``cells/schematics.tcl`` writes one instance a finger, and LVS of the
+       cc_pair test cells matches them. The sizing report is not built yet.
+   * - R7
+     - ``set rndseed`` in .spiceinit did not repeat mismatch samples in ngspice 45.
+     - low
+     - The long Monte Carlo study takes its seeds from ``signoff sim --samples``.
+     - Not built yet: the long offset study (signoff/pending, deliverable:monte_carlo).

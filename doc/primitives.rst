@@ -1,0 +1,149 @@
+Primitive library
+=================
+
+The ``filpair`` package draws every device of the gain cell from paint in Magic 8.3 with the
+sky130A technology. No kit generator is called. Each primitive is a small family of procedures:
+a defaults list, a parameter check that raises a Tcl error naming the parameter before anything
+is painted, and a draw procedure that paints into the current edit cell and returns a dict.
+
+Load it with::
+
+    lappend auto_path lib
+    package require filpair
+
+Every procedure takes ``-name value`` options. Lengths are in um and are snapped to the 5 nm
+grid. Rectangles in the returned dict are ``{x0 y0 x1 y1}`` in um, in the cell's coordinates.
+Rule values live in ``lib/filpair/rules.tcl`` under their names in the SKY130 design-rule
+manual (for example ``licon.11`` for the spacing from a diffusion contact to a gate).
+
+Common checks
+-------------
+
+=========== ========================================================================
+parameter   accepted values
+=========== ========================================================================
+w           a number of at least 0.42 um, the smallest width the kit's nfet_01v8 and
+            pfet_01v8 models bin
+l           a number of at least 0.15 um
+fingers     a positive whole number, even for every matched device
+x, y        any number
+=========== ========================================================================
+
+A missing required option, an unknown option, or an option given without a value is an error
+as well.
+
+filpair::fet_row
+----------------
+
+One horizontal diffusion row of vertical gates with shared source and drain diffusions.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+type        required   ``n`` (ndiff in the substrate) or ``p`` (pdiff, n-well drawn by
+                       the caller)
+w, l        required   finger width and length
+pattern     required   finger order, one character a gate: a capital letter names a device,
+                       ``d`` is a dummy. Dummies stand only at the ends, for example
+                       ``dAABBBBAAd``
+x, y        0          lower-left corner of the first contact column's diffusion row
+gates       top        side to which the gates are taken out; ``bottom`` mirrors the row
+=========== ========== ==================================================================
+
+Every run of equal letters must have an even length. The diffusions then alternate between
+the common source and the drains so that every run starts and ends on the source, and the
+outer diffusions of a dummy are also on the source. A dummy has its gate on the source net too,
+so it has gate, source and drain on one net and LVS drops it.
+
+The row is drawn with a contact column on every diffusion (licon, li, mcon and a 0.26 um metal-1
+strip). The contacted pitch is L + 0.28 um. On the source side, opposite the gates, a
+local-interconnect bus joins the source columns and the dummies' poly bars, and a metal-1 bus
+runs over it. On the gate side, each letter has its own poly bar over each of its runs with
+poly contacts between the fingers, and its own local-interconnect bus across the row. Above
+them, each letter has a metal-2 drain bus, reached through via1 by the metal-1 strips of its
+drain columns.
+
+Returned keys: ``bbox``, ``diff``, ``pitch``, ``gates`` (letter and gate rectangle for every
+finger), ``gate_li`` (bus for each letter), ``drain_m2`` (bus for each letter), ``source_li``,
+``source_m1`` and ``diffusions`` (``s`` or the drain letter for each diffusion, left to right).
+
+filpair::guard_ring
+-------------------
+
+A closed tap ring around a box. The box is the ring's inner edge.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+box         required   ``{x0 y0 x1 y1}`` in um, with x1 > x0 and y1 > y0
+type        required   ``p`` (p+ tap tied to the substrate) or ``n`` (n+ tap inside an
+                       n-well that covers the ring and the box)
+width       0.34       ring width in um, at least 0.29 (a 0.17 um contact with 0.06 um
+                       of tap on each side)
+net         auto       net name of the ring, ``vss`` for ``p`` and ``vdd`` for ``n``
+=========== ========== ==================================================================
+
+The ring is tap, local interconnect and metal 1 on all four sides, with rows of licon and mcon
+along each side. The contact rows stop short of the corners, so each side's cuts form one
+straight row. For ``n`` the n-well extends 0.18 um (difftap.10) beyond the ring's outer edge.
+
+Returned keys: ``bbox`` (outer edge), ``ring`` (the four side rectangles), ``net`` and
+``pins``.
+
+filpair::cc_pair
+----------------
+
+The input pair: two NMOS rows in common-centroid order, dummies at both ends of each row,
+inside a p+ guard ring.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+w, l        required   finger width and length
+fingers     required   fingers of each device, a multiple of 4
+dummies     1          dummies at each end of each row
+x, y        0          position of the upper row (as for ``fet_row``)
+ring_width  0.34       guard ring width
+ring_gap    0.4        clearance between the drawn devices and the ring, at least 0.3 um
+=========== ========== ==================================================================
+
+Each row holds half the fingers of each device. With ``fingers`` a multiple of 8 the upper row
+is A^(n/4) B^(n/2) A^(n/4) (``AABBBBAA`` for 8); otherwise it is A^(n/2) B^(n/2) (``AABB``
+for 4). The lower row swaps A and B. Because the lower row mirrors the upper one in device
+order, the centroids of A and B coincide in x and y for every legal size. Two fingers a device
+would leave a single finger of each device in a row, which cannot start and end on the source,
+so the smallest pair has four.
+
+The upper row takes its gates out at the top and the lower row at the bottom. The rows share
+the source buses in the channel between them, which form the common source ``s``. Device A's
+gate and drain buses are joined on the left by a metal-1 strap and a metal-3 strap, and device
+B's on the right.
+
+============ ======= ================================================
+pin          layer   net
+============ ======= ================================================
+ga           met1    gate of A
+gb           met1    gate of B
+da           met3    drain of A
+db           met3    drain of B
+s            met1    common source, dummies' gates and diffusions
+vss          met1    guard ring and substrate, body of every device
+============ ======= ================================================
+
+Test cells
+----------
+
+The test cells are listed in ``cells/test_cells.tcl``. ``cells/build_cell.tcl`` draws one
+into build/gds, and ``cells/schematics.tcl`` writes its SPICE schematic into cells/ from the
+same parameters, one instance a finger and without the shorted dummies.
+
+======================== ====== ====== ======= ======= ===============
+cell                     W (um) L (um) fingers dummies area (um2)
+======================== ====== ====== ======= ======= ===============
+cc_pair_w4_l1_f8         4      1      8       1       189.6
+cc_pair_w0p42_l0p15_f4   0.42   0.15   4       1       26.9
+cc_pair_w1_l0p5_f12_d2   1      0.5    12      2       93.7
+======================== ====== ====== ======= ======= ===============
+
+The areas are the figures of ``signoff run signoff/filpair.toml`` (the ``area_um2`` figures of
+its lvs check).
