@@ -3,7 +3,7 @@
 namespace eval filpair {}
 
 proc filpair::cc_pair_defaults {} {
-    return {w {} l {} fingers {} dummies 1 x 0 y 0 ring_width 0.34 ring_gap 0.4}
+    return {w ? l ? fingers ? dummies 1 x 0 y 0 ring_width 0.34 ring_gap 0.4}
 }
 
 proc filpair::cc_pair_check {who arglist} {
@@ -40,47 +40,16 @@ proc filpair::cc_pair {args} {
     dict with p {}
     lassign [cc_pair_rows $fingers $dummies] upper lower
 
-    set channel [expr {2 * [r licon.14] + [r li.1]}]
     set result [dict create w $w l $l fingers $fingers dummies $dummies rows [list $upper $lower]]
-    # rows and everything taken from them are in cell coordinates
-    set Y [u $y]
-    set top [fet_row -type n -w $w -l $l -pattern $upper -gates top -x $x -y $y]
-    set bottom [fet_row -type n -w $w -l $l -pattern $lower -gates bottom -x $x -y [um [expr {$Y - $channel}]]]
+    lassign [two_rows n $w $l $upper $lower $x $y {}] top bottom
 
-    # gate and drain straps between the rows: A on the left, B on the right
-    set m1w [expr {[r via.1a] + 2 * [r via.4a]}]
-    set m3w [expr {[r via2.1a] + 2 * [r m3.4]}]
-    set edge_left [lindex [rect_units [dict get $top source_m1]] 0]
-    set edge_right [lindex [rect_units [dict get $top source_m1]] 2]
-    set gate_x(A) [expr {$edge_left - [r m1.2] - $m1w / 2}]
-    set gate_x(B) [expr {$edge_right + [r m1.2] + $m1w / 2}]
+    # gate straps on metal 1 and drain straps on metal 3: A on the left, B on the right
     set straps {}
-    foreach letter {A B} {
-        set cx $gate_x($letter)
-        set ends {}
-        foreach row [list $top $bottom] {
-            set bus [rect_units [dict get $row gate_li $letter]]
-            lassign $bus x0 y0 x1 y1
-            paint_rect li [union [list $bus [list [expr {$cx - $m1w / 2}] $y0 [expr {$cx + $m1w / 2}] $y1]]]
-            set cut [square $cx [expr {($y0 + $y1) / 2}] [r ct.1]]
-            paint_rect mcon $cut
-            lappend ends $cut
-        }
-        set gate_strap [grow [union $ends] [expr {($m1w - [r ct.1]) / 2}] [r m1.5]]
-        paint_rect m1 $gate_strap
-
-        set ends {}
-        foreach row [list $top $bottom] {
-            set bus [rect_units [dict get $row drain_m2 $letter]]
-            lassign $bus x0 y0 x1 y1
-            set via [square $cx [expr {($y0 + $y1) / 2}] [r via2.1a]]
-            paint_rect m2 [union [list $bus [grow $via [r via2.4a] [r via2.4]]]]
-            paint_rect via2 [grow $via [r via2.4]]
-            lappend ends $via
-        }
-        set drain_strap [grow [union $ends] [r m3.4]]
-        paint_rect m3 $drain_strap
-        dict set straps $letter [list $gate_strap $drain_strap]
+    foreach letter {A B} side {left right} {
+        set cx [strap_x $top $side]
+        set gate [m1_strap $cx [lmap row [list $top $bottom] {rect_units [dict get $row gate_li $letter]}]]
+        set drain [m3_strap $cx [lmap row [list $top $bottom] {rect_units [dict get $row drain_m2 $letter]}]]
+        dict set straps $letter [list $gate $drain]
     }
 
     set inside [union [list \

@@ -3,19 +3,23 @@
 namespace eval filpair {}
 
 proc filpair::fet_row_defaults {} {
-    return {type {} w {} l {} pattern {} x 0 y 0 gates top}
+    return {type ? w ? l ? pattern ? x 0 y 0 gates top gate_nets {} even 1}
 }
 
 # letters are devices and d is a dummy; returns the row's nets and buses
-proc filpair::fet_row_plan {who pattern} {
+proc filpair::fet_row_plan {who pattern {gate_nets {}} {even 1}} {
     if {![regexp {^(d*)([A-Z]+)(d*)$} $pattern -> left active right]} {
         error "$who: parameter pattern must be device letters with dummies (d) only at the ends, got \"$pattern\""
     }
     set runs [regexp -all -inline {A+|B+|C+|D+|E+|F+|G+|H+|I+|J+|K+|L+|M+|N+|O+|P+|Q+|R+|S+|T+|U+|V+|W+|X+|Y+|Z+} $active]
-    foreach run $runs {
-        if {[string length $run] % 2} {
-            error "$who: parameter pattern has a run of [string length $run] [string index $run 0] fingers; every run must be even so that it starts and ends on the source"
+    if {$even} {
+        foreach run $runs {
+            if {[string length $run] % 2} {
+                error "$who: parameter pattern has a run of [string length $run] [string index $run 0] fingers; every run must be even so that it starts and ends on the source"
+            }
         }
+    } elseif {[llength $runs] > 1 || $left ne "" || $right ne ""} {
+        error "$who: parameter pattern must be one device without dummies when even is 0, got \"$pattern\""
     }
     set letters {}
     foreach letter [split $active ""] {
@@ -24,20 +28,34 @@ proc filpair::fet_row_plan {who pattern} {
         }
     }
 
+    # gate buses: a letter has its own unless gate_nets joins it to another's
+    if {[llength $gate_nets] % 2} {
+        error "$who: parameter gate_nets must pair letters with bus names, got \"$gate_nets\""
+    }
+    set buses {}
+    set bus_of {}
+    foreach letter $letters {
+        set bus [expr {[dict exists $gate_nets $letter] ? [dict get $gate_nets $letter] : $letter}]
+        dict set bus_of $letter $bus
+        if {$bus ni $buses} {
+            lappend buses $bus
+        }
+    }
+
     # diffusions left to right: s, or the drain letter
     set nleft [string length $left]
     set count [string length $pattern]
     set diffusions {}
     for {set j 0} {$j <= $count} {incr j} {
-        if {$j <= $nleft || $j >= $nleft + [string length $active]} {
+        if {$j <= $nleft || $j > $nleft + [string length $active]} {
             lappend diffusions s
         } elseif {($j - $nleft) % 2 == 0} {
             lappend diffusions s
         } else {
-            lappend diffusions [string index $pattern $j]
+            lappend diffusions [string index $pattern [expr {$j - 1}]]
         }
     }
-    return [dict create letters $letters diffusions $diffusions]
+    return [dict create letters $letters buses $buses bus_of $bus_of diffusions $diffusions]
 }
 
 proc filpair::fet_row_check {who arglist} {
@@ -49,13 +67,14 @@ proc filpair::fet_row_check {who arglist} {
     require_choice $who gates $gates {top bottom}
     require_number $who x $x -1e6
     require_number $who y $y -1e6
-    fet_row_plan $who $pattern
+    require_choice $who even $even {0 1}
+    fet_row_plan $who $pattern $gate_nets $even
     return $p
 }
 
 # geometry of a row in grid units, local frame: diffusion from y 0 to w, gates taken out upward
-proc filpair::fet_row_geometry {w l pattern} {
-    set plan [fet_row_plan fet_row $pattern]
+proc filpair::fet_row_geometry {w l pattern {gate_nets {}} {even 1}} {
+    set plan [fet_row_plan fet_row $pattern $gate_nets $even]
     set W [u $w]
     set L [u $l]
     set cont [r licon.1]
@@ -82,10 +101,14 @@ proc filpair::fet_row_geometry {w l pattern} {
     set m2h [expr {[r via.1a] + 2 * [u 0.065]}]
     set m2pitch [expr {$m2h + [r m2.2]}]
     set k 0
-    foreach letter [dict get $plan letters] {
+    foreach bus [dict get $plan buses] {
         set y0 [expr {$bus0 + $k * $lipitch}]
-        dict set g gate_li $letter [list [expr {-$half}] $y0 [expr {$count * $pitch + $half}] [expr {$y0 + [r li.1]}]]
-        dict set g gate_bar $letter [list [expr {$y0 - [r licon.8a]}] [expr {$y0 + [r li.1] + [r licon.8a]}]]
+        dict set g gate_li $bus [list [expr {-$half}] $y0 [expr {$count * $pitch + $half}] [expr {$y0 + [r li.1]}]]
+        dict set g gate_bar $bus [list [expr {$y0 - [r licon.8a]}] [expr {$y0 + [r li.1] + [r licon.8a]}]]
+        incr k
+    }
+    set k 0
+    foreach letter [dict get $plan letters] {
         set b0 [expr {$bus0 + $k * $m2pitch}]
         dict set g drain_m2 $letter [list [expr {-$m1half}] $b0 [expr {$count * $pitch + $m1half}] [expr {$b0 + $m2h}]]
         incr k
@@ -131,7 +154,7 @@ proc filpair::fet_row {args} {
     set who filpair::fet_row
     set p [fet_row_check $who $args]
     dict with p {}
-    set g [fet_row_geometry $w $l $pattern]
+    set g [fet_row_geometry $w $l $pattern $gate_nets $even]
     set plan [dict get $g plan]
     set W [dict get $g W]
     set count [dict get $g count]
@@ -154,7 +177,7 @@ proc filpair::fet_row {args} {
             if {$letter eq "d"} {
                 set rect [list $x0 $sb0 $x1 [expr {$W + [r poly.8]}]]
             } else {
-                set top [lindex [dict get $g gate_bar $letter] 1]
+                set top [lindex [dict get $g gate_bar [dict get $plan bus_of $letter]] 1]
                 set rect [list $x0 [expr {-[r poly.8]}] $x1 $top]
             }
             paint_rect poly $rect
@@ -170,12 +193,13 @@ proc filpair::fet_row {args} {
                 set li [dict get $g source_li]
                 gate_bar $g $first $last [dict get $g source_bar] [list [lindex $li 1] [lindex $li 3]]
             } else {
-                set li [dict get $g gate_li $letter]
-                gate_bar $g $first $last [dict get $g gate_bar $letter] [list [lindex $li 1] [lindex $li 3]]
+                set bus [dict get $plan bus_of $letter]
+                set li [dict get $g gate_li $bus]
+                gate_bar $g $first $last [dict get $g gate_bar $bus] [list [lindex $li 1] [lindex $li 3]]
             }
         }
-        foreach letter [dict get $plan letters] {
-            paint_rect li [dict get $g gate_li $letter]
+        foreach bus [dict get $plan buses] {
+            paint_rect li [dict get $g gate_li $bus]
         }
         paint_rect li [dict get $g source_li]
         paint_rect m1 [dict get $g source_m1]
@@ -212,13 +236,13 @@ proc filpair::fet_row {args} {
         }
 
         set gate_buses {}
-        foreach letter [dict get $plan letters] {
-            dict set gate_buses $letter [rect_um [to_cell [dict get $g gate_li $letter]]]
+        foreach bus [dict get $plan buses] {
+            dict set gate_buses $bus [rect_um [to_cell [dict get $g gate_li $bus]]]
         }
         set extent [list [dict get $g diff] [dict get $g source_m1] [dict get $g source_li]]
         lappend extent {*}[dict values [dict get $g drain_m2]]
-        foreach letter [dict get $plan letters] {
-            lassign [dict get $g gate_bar $letter] b0 b1
+        foreach bus [dict get $plan buses] {
+            lassign [dict get $g gate_bar $bus] b0 b1
             lappend extent [list 0 $b0 0 $b1]
         }
         dict set result bbox [rect_um [to_cell [union $extent]]]

@@ -3,7 +3,7 @@
 namespace eval filpair {}
 
 proc filpair::guard_ring_defaults {} {
-    return {box {} type {} width 0.34 net auto}
+    return {box ? type ? width 0.34 net auto}
 }
 
 proc filpair::guard_ring_check {who arglist} {

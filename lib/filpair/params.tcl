@@ -2,7 +2,7 @@
 
 namespace eval filpair {}
 
-# read "-name value" pairs against a dict of defaults; a default of {} marks a required option
+# read "-name value" pairs against a dict of defaults; a default of ? marks a required option
 proc filpair::options {who defaults arglist} {
     if {[llength $arglist] % 2} {
         error "$who: options must come in -name value pairs"
@@ -19,7 +19,7 @@ proc filpair::options {who defaults arglist} {
     dict for {name value} $defaults {
         if {[dict exists $given $name]} {
             dict set result $name [dict get $given $name]
-        } elseif {$value eq {}} {
+        } elseif {$value eq "?"} {
             error "$who: parameter $name is missing"
         } else {
             dict set result $name $value
