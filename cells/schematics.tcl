@@ -31,6 +31,24 @@ proc cc_pair {parameters} {
         [concat [fingers A $n da ga s vss $model $w $l] [fingers B $n db gb s vss $model $w $l]]]
 }
 
+proc mirror_load {parameters} {
+    set w [option $parameters w {}]
+    set l [option $parameters l {}]
+    set n [option $parameters fingers {}]
+    set model sky130_fd_pr__pfet_01v8
+    return [list {x out vdd} \
+        [concat [fingers A $n x x vdd vdd $model $w $l] [fingers B $n out x vdd vdd $model $w $l]]]
+}
+
+proc tail_mirror {parameters} {
+    set w [option $parameters w {}]
+    set l [option $parameters l {}]
+    set ratio [option $parameters ratio {}]
+    set model sky130_fd_pr__nfet_01v8
+    return [list {bias tail vss} \
+        [concat [fingers B 2 bias bias vss vss $model $w $l] [fingers T [expr {2 * $ratio}] tail bias vss vss $model $w $l]]]
+}
+
 dict for {cell entry} $test_cells {
     lassign $entry procedure parameters
     lassign [$procedure $parameters] ports devices

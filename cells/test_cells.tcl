@@ -3,4 +3,10 @@ set test_cells {
     cc_pair_w4_l1_f8         {cc_pair {-w 4 -l 1 -fingers 8 -dummies 1}}
     cc_pair_w0p42_l0p15_f4   {cc_pair {-w 0.42 -l 0.15 -fingers 4 -dummies 1}}
     cc_pair_w1_l0p5_f12_d2   {cc_pair {-w 1 -l 0.5 -fingers 12 -dummies 2}}
+    mirror_load_w8_l1_f8     {mirror_load {-w 8 -l 1 -fingers 8 -dummies 1}}
+    mirror_load_w0p42_l0p15_f4 {mirror_load {-w 0.42 -l 0.15 -fingers 4 -dummies 1}}
+    mirror_load_w2_l0p5_f4_d2 {mirror_load {-w 2 -l 0.5 -fingers 4 -dummies 2}}
+    tail_mirror_w4_l1_r10    {tail_mirror {-w 4 -l 1 -ratio 10 -dummies 1}}
+    tail_mirror_w0p42_l0p15_r2 {tail_mirror {-w 0.42 -l 0.15 -ratio 2 -dummies 1}}
+    tail_mirror_w1_l0p5_r4_d2 {tail_mirror {-w 1 -l 0.5 -ratio 4 -dummies 2}}
 }

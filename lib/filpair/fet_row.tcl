@@ -72,8 +72,16 @@ proc filpair::fet_row_check {who arglist} {
     return $p
 }
 
+# poly contact to diffusion; a p row also keeps the contact's npc off its psdm
+proc filpair::contact_gap {type} {
+    if {$type eq "p"} {
+        return [expr {max([r licon.14], [r licon.9] + [r psdm.5a])}]
+    }
+    return [r licon.14]
+}
+
 # geometry of a row in grid units, local frame: diffusion from y 0 to w, gates taken out upward
-proc filpair::fet_row_geometry {w l pattern {gate_nets {}} {even 1}} {
+proc filpair::fet_row_geometry {type w l pattern {gate_nets {}} {even 1}} {
     set plan [fet_row_plan fet_row $pattern $gate_nets $even]
     set W [u $w]
     set L [u $l]
@@ -83,10 +91,11 @@ proc filpair::fet_row_geometry {w l pattern {gate_nets {}} {even 1}} {
     set count [string length $pattern]
 
     set g [dict create pitch $pitch W $W L $L count $count plan $plan]
+    set gap [contact_gap $type]
 
     # source side: li bus tying dummy gates to the source, m1 bus over it
-    set liS0 [expr {-[r licon.14] - [r li.1]}]
-    set liS1 [expr {-[r licon.14]}]
+    set liS0 [expr {-$gap - [r li.1]}]
+    set liS1 [expr {-$gap}]
     dict set g source_li [list [expr {-$half}] $liS0 [expr {$count * $pitch + $half}] $liS1]
     set m1S1 [expr {-[r m1.2]}]
     set m1S0 [expr {$liS0 - ($m1S1 - $liS1)}]
@@ -96,7 +105,7 @@ proc filpair::fet_row_geometry {w l pattern {gate_nets {}} {even 1}} {
     dict set g source_bar [list [expr {$liS0 - [r licon.8a]}] [expr {$liS1 + [r licon.8a]}]]
 
     # gate side: one li bus and poly bar a letter, then one m2 bus a drain letter
-    set bus0 [expr {$W + [r licon.14]}]
+    set bus0 [expr {$W + $gap}]
     set lipitch [expr {[r li.1] + [r li.3]}]
     set m2h [expr {[r via.1a] + 2 * [u 0.065]}]
     set m2pitch [expr {$m2h + [r m2.2]}]
@@ -154,7 +163,7 @@ proc filpair::fet_row {args} {
     set who filpair::fet_row
     set p [fet_row_check $who $args]
     dict with p {}
-    set g [fet_row_geometry $w $l $pattern $gate_nets $even]
+    set g [fet_row_geometry $type $w $l $pattern $gate_nets $even]
     set plan [dict get $g plan]
     set W [dict get $g W]
     set count [dict get $g count]

@@ -5,7 +5,7 @@ namespace eval filpair {}
 # two rows with their source buses merged in the channel between them; the lower row
 # is the upper one flipped, with its gates taken out at the bottom
 proc filpair::two_rows {type w l upper lower x y gate_nets} {
-    set channel [expr {2 * [r licon.14] + [r li.1]}]
+    set channel [expr {2 * [contact_gap $type] + [r li.1]}]
     set top [fet_row -type $type -w $w -l $l -pattern $upper -gates top -x $x -y $y -gate_nets $gate_nets]
     set bottom [fet_row -type $type -w $w -l $l -pattern $lower -gates bottom -x $x \
         -y [um [expr {[u $y] - $channel}]] -gate_nets $gate_nets]
@@ -56,6 +56,15 @@ proc filpair::m3_strap {cx m2_buses} {
         lappend ends $via
     }
     set strap [grow [union $ends] [r m3.4]]
+
+    # a lone via's strap is stretched along its bus to the metal-3 area rule
+    lassign $strap x0 y0 x1 y1
+    set short [expr {int(ceil(double([u 1] * [u 1] * $filpair::rule(m3.6)) / ($y1 - $y0))) - ($x1 - $x0)}]
+    if {$short > 0} {
+        set x0 [expr {$x0 - ($short + 1) / 2}]
+        set x1 [expr {$x1 + ($short + 1) / 2}]
+        set strap [list $x0 $y0 $x1 $y1]
+    }
     paint_rect m3 $strap
     return $strap
 }

@@ -23,6 +23,8 @@ namespace eval filpair {
         licon.8a    0.08
         licon.11    0.055
         licon.14    0.19
+        licon.9     0.11
+        psdm.5a     0.125
         li.1        0.17
         li.3        0.17
         li.5        0.08
@@ -48,6 +50,7 @@ namespace eval filpair {
         m3.1        0.3
         m3.2        0.3
         m3.4        0.065
+        m3.6        0.24
         nwell.1     0.84
         nwell.2a    1.27
     }

@@ -1,0 +1,53 @@
+# PMOS mirror load: diode M3 (A) and output M4 (B) with one gate, in an n-well with its n+ ring
+
+namespace eval filpair {}
+
+proc filpair::mirror_load_defaults {} {
+    return {w ? l ? fingers ? dummies 1 x 0 y 0 ring_width 0.34 ring_gap 0.4}
+}
+
+proc filpair::mirror_load_check {who arglist} {
+    set p [options $who [mirror_load_defaults] $arglist]
+    dict with p {}
+    require_width $who $w
+    require_length $who $l
+    require_count $who fingers $fingers 1 4
+    require_count $who dummies $dummies
+    require_number $who x $x -1e6
+    require_number $who y $y -1e6
+    require_number $who ring_gap $ring_gap 0.3
+    guard_ring_check $who [list -box {0 0 1 1} -type n -width $ring_width]
+    return $p
+}
+
+proc filpair::mirror_load {args} {
+    set who filpair::mirror_load
+    set p [mirror_load_check $who $args]
+    dict with p {}
+    lassign [cc_pair_rows $fingers $dummies] upper lower
+    set result [dict create w $w l $l fingers $fingers dummies $dummies rows [list $upper $lower]]
+    lassign [two_rows p $w $l $upper $lower $x $y {A g B g}] top bottom
+
+    # the diode: gate strap on metal 1 meets the diode's drain bus under the metal-3 strap
+    set rows [list $top $bottom]
+    set cx [strap_x $top left]
+    set gate [m1_strap $cx [lmap row $rows {rect_units [dict get $row gate_li g]}] \
+        [lmap row $rows {rect_units [dict get $row drain_m2 A]}]]
+    set diode [m3_strap $cx [lmap row $rows {rect_units [dict get $row drain_m2 A]}]]
+    set output [m3_strap [strap_x $top right] [lmap row $rows {rect_units [dict get $row drain_m2 B]}]]
+
+    set inside [union [list [rect_units [dict get $top bbox]] [rect_units [dict get $bottom bbox]] \
+        $gate $diode $output]]
+    set ring [guard_ring -box [rect_um [grow $inside [u $ring_gap]]] -type n -width $ring_width]
+    tie_to_ring [rect_units [dict get $top source_m1]] [dict get $ring bbox] $ring_width right
+
+    dict set result pins [dict create \
+        x [list m3 [rect_um $diode]] \
+        out [list m3 [rect_um $output]] \
+        vdd [dict get $ring pins vdd]]
+    dict set result bbox [dict get $ring bbox]
+    dict set result ring [dict get $ring ring]
+    dict set result row_upper $top
+    dict set result row_lower $bottom
+    return $result
+}

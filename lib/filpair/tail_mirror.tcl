@@ -1,0 +1,55 @@
+# NMOS 1:N tail mirror: reference MB (two fingers) centred in one row of tail MT fingers
+
+namespace eval filpair {}
+
+proc filpair::tail_mirror_defaults {} {
+    return {w ? l ? ratio ? dummies 1 x 0 y 0 ring_width 0.34 ring_gap 0.4}
+}
+
+proc filpair::tail_mirror_check {who arglist} {
+    set p [options $who [tail_mirror_defaults] $arglist]
+    dict with p {}
+    require_width $who $w
+    require_length $who $l
+    # MT has 2N fingers, N on each side of MB, in runs that start and end on vss
+    require_count $who ratio $ratio 1
+    require_count $who dummies $dummies
+    require_number $who x $x -1e6
+    require_number $who y $y -1e6
+    require_number $who ring_gap $ring_gap 0.3
+    guard_ring_check $who [list -box {0 0 1 1} -type p -width $ring_width]
+    return $p
+}
+
+proc filpair::tail_mirror_pattern {ratio dummies} {
+    set ends [string repeat d $dummies]
+    set side [string repeat T $ratio]
+    return $ends${side}BB$side$ends
+}
+
+proc filpair::tail_mirror {args} {
+    set who filpair::tail_mirror
+    set p [tail_mirror_check $who $args]
+    dict with p {}
+    set pattern [tail_mirror_pattern $ratio $dummies]
+    set result [dict create w $w l $l ratio $ratio dummies $dummies rows [list $pattern]]
+    set row [fet_row -type n -w $w -l $l -pattern $pattern -gates top -x $x -y $y -gate_nets {T g B g}]
+
+    # the diode on the left, the tail drain carried out on the right
+    set bias [m1_strap [strap_x $row left] [list [rect_units [dict get $row gate_li g]]] \
+        [list [rect_units [dict get $row drain_m2 B]]]]
+    set tail [m3_strap [strap_x $row right] [list [rect_units [dict get $row drain_m2 T]]]]
+
+    set inside [union [list [rect_units [dict get $row bbox]] $bias $tail]]
+    set ring [guard_ring -box [rect_um [grow $inside [u $ring_gap]]] -type p -width $ring_width]
+    tie_to_ring [rect_units [dict get $row source_m1]] [dict get $ring bbox] $ring_width {left right}
+
+    dict set result pins [dict create \
+        bias [list m1 [rect_um $bias]] \
+        tail [list m3 [rect_um $tail]] \
+        vss [dict get $ring pins vss]]
+    dict set result bbox [dict get $ring bbox]
+    dict set result ring [dict get $ring ring]
+    dict set result row $row
+    return $result
+}
