@@ -49,6 +49,24 @@ proc tail_mirror {parameters} {
         [concat [fingers B 2 bias bias vss vss $model $w $l] [fingers T [expr {2 * $ratio}] tail bias vss vss $model $w $l]]]
 }
 
+proc switch_bank {parameters} {
+    set w [option $parameters w 0.42]
+    set l [option $parameters l 4]
+    set bits [option $parameters bits 3]
+    set wn [option $parameters wn 0.42]
+    set wp [option $parameters wp 0.84]
+    set linv [option $parameters linv 0.15]
+    set ports {a b}
+    set devices {}
+    for {set k 0} {$k < $bits} {incr k} {
+        lappend ports code$k
+        lappend devices {*}[fingers S${k}_ [expr {1 << $k}] b g$k a vss sky130_fd_pr__nfet_01v8 $w $l]
+        lappend devices "XN$k g$k code$k vss vss sky130_fd_pr__nfet_01v8 w=$wn l=$linv"
+        lappend devices "XP$k g$k code$k vdd vdd sky130_fd_pr__pfet_01v8 w=$wp l=$linv"
+    }
+    return [list [concat $ports vdd vss] $devices]
+}
+
 dict for {cell entry} $test_cells {
     lassign $entry procedure parameters
     lassign [$procedure $parameters] ports devices

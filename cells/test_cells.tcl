@@ -9,4 +9,7 @@ set test_cells {
     tail_mirror_w4_l1_r10    {tail_mirror {-w 4 -l 1 -ratio 10 -dummies 1}}
     tail_mirror_w0p42_l0p15_r2 {tail_mirror {-w 0.42 -l 0.15 -ratio 2 -dummies 1}}
     tail_mirror_w1_l0p5_r4_d2 {tail_mirror {-w 1 -l 0.5 -ratio 4 -dummies 2}}
+    switch_bank_w0p42_l4_b3  {switch_bank {-w 0.42 -l 4 -bits 3}}
+    switch_bank_w0p42_l0p15_b1 {switch_bank {-w 0.42 -l 0.15 -bits 1 -wn 0.42 -wp 0.42 -linv 0.15}}
+    switch_bank_w1_l1_b2     {switch_bank {-w 1 -l 1 -bits 2 -wn 0.5 -wp 1}}
 }

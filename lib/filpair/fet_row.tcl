@@ -119,11 +119,35 @@ proc filpair::fet_row_geometry {type w l pattern {gate_nets {}} {even 1}} {
     set k 0
     foreach letter [dict get $plan letters] {
         set b0 [expr {$bus0 + $k * $m2pitch}]
-        dict set g drain_m2 $letter [list [expr {-$m1half}] $b0 [expr {$count * $pitch + $m1half}] [expr {$b0 + $m2h}]]
+        set reach [expr {$m1half + [r via.5a] - [r via.4a]}]
+        dict set g drain_m2 $letter [list [expr {-$reach}] $b0 [expr {$count * $pitch + $reach}] [expr {$b0 + $m2h}]]
         incr k
     }
     dict set g diff [list [expr {-$half - [r licon.5c]}] 0 [expr {$count * $pitch + $half + [r licon.5c]}] $W]
+
+    # everything the row paints, drain strips over their vias and dummy bars included
+    set extent [list [dict get $g diff] [dict get $g source_m1] [dict get $g source_li]]
+    if {[string first d $pattern] >= 0} {
+        lassign [dict get $g source_bar] b0 b1
+        lappend extent [list 0 $b0 0 $b1]
+    }
+    foreach bus [dict get $plan buses] {
+        lassign [dict get $g gate_bar $bus] b0 b1
+        lappend extent [list 0 $b0 0 $b1]
+    }
+    foreach bus [dict values [dict get $g drain_m2]] {
+        lassign $bus x0 y0 x1 y1
+        lappend extent [list $x0 $y0 $x1 [expr {($y0 + $y1 + [r via.1a]) / 2 + [r via.5a]}]]
+    }
+    dict set g extent [union $extent]
     return $g
+}
+
+# how far a row reaches below its diffusion and above it, in um, before it is drawn
+proc filpair::fet_row_reach {type w l pattern {gate_nets {}} {even 1}} {
+    set g [fet_row_geometry $type $w $l $pattern $gate_nets $even]
+    lassign [dict get $g extent] - y0 - y1
+    return [list [um [expr {-$y0}]] [um [expr {$y1 - [dict get $g W]}]]]
 }
 
 # x range of a gate and of a diffusion's contact column
@@ -248,13 +272,7 @@ proc filpair::fet_row {args} {
         foreach bus [dict get $plan buses] {
             dict set gate_buses $bus [rect_um [to_cell [dict get $g gate_li $bus]]]
         }
-        set extent [list [dict get $g diff] [dict get $g source_m1] [dict get $g source_li]]
-        lappend extent {*}[dict values [dict get $g drain_m2]]
-        foreach bus [dict get $plan buses] {
-            lassign [dict get $g gate_bar $bus] b0 b1
-            lappend extent [list 0 $b0 0 $b1]
-        }
-        dict set result bbox [rect_um [to_cell [union $extent]]]
+        dict set result bbox [rect_um [to_cell [dict get $g extent]]]
         dict set result diff [rect_um [to_cell [dict get $g diff]]]
         dict set result gates $gate_rects
         dict set result gate_li $gate_buses
