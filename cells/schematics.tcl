@@ -31,6 +31,13 @@ proc cc_pair {parameters} {
         [concat [fingers A $n da ga s vss $model $w $l] [fingers B $n db gb s vss $model $w $l]]]
 }
 
+# Magic extracts the capacitor with its top plate first, w across and l up
+proc mim_cap {parameters} {
+    set w [option $parameters w {}]
+    set l [option $parameters l {}]
+    return [list {top bot} [list "XC1 top bot sky130_fd_pr__cap_mim_m3_1 w=$w l=$l"]]
+}
+
 dict for {cell entry} $test_cells {
     lassign $entry procedure parameters
     lassign [$procedure $parameters] ports devices

@@ -29,8 +29,9 @@ fingers     a positive whole number, even for every matched device
 x, y        any number
 =========== ========================================================================
 
-A missing required option, an unknown option, or an option given without a value is an error
-as well.
+These limits hold for the transistor primitives. ``mim_cap`` has its own limits on w and l.
+A missing required option, an unknown option, an option given without a value, or a number
+that is not finite (``NaN``, ``Inf``) is an error as well.
 
 filpair::fet_row
 ----------------
@@ -130,12 +131,50 @@ s            met1    common source, dummies' gates and diffusions
 vss          met1    guard ring and substrate, body of every device
 ============ ======= ================================================
 
+filpair::mim_cap
+----------------
+
+A metal 3 to metal 4 MIM capacitor, which Magic extracts as the kit's
+``sky130_fd_pr__cap_mim_m3_1`` with the top plate as its first terminal. The capm plate is W
+wide in x and L long in y, and Magic reports it with the same w and l.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+w           required   plate width in x, at least 1 um (capm.1)
+l           required   plate length in y, at least 1 um (capm.1)
+x, y        0          lower-left corner of the capm plate
+=========== ========== ==================================================================
+
+The longer side may be at most 20 times the shorter one (capm.6). The ratio is checked on the
+grid-snapped sizes, and the error names the longer side. There is no other upper limit.
+
+Metal 3 extends 0.14 um beyond the plate on every side (capm.3) and is the bottom plate. One
+mimcc rectangle is inset 0.08 um from the plate edge, which is capm.4 less via3.4, because
+Magic draws mimcc as the via3 cuts grown by 0.06 um. Magic fills it with 0.2 um via3 cuts, so
+every cut lies at least 0.14 um inside the plate. Metal 4 covers the contact with 0.065 um of
+enclosure around the cuts (m4.3) and carries the top plate.
+
+The caller keeps other metal 3 at least 0.5 um from the plate (capm.11) and another
+capacitor's bottom plate at least 1.2 um from this one (capm.2b).
+
+============ ======= ================================================
+pin          layer   net
+============ ======= ================================================
+top          met4    top plate (capm, through mimcc)
+bot          met3    bottom plate
+============ ======= ================================================
+
+Returned keys: ``w`` and ``l`` as drawn, ``capm`` (the plate), ``bbox`` (the metal 3 plate's
+outer edge) and ``pins``.
+
 Test cells
 ----------
 
 The test cells are listed in ``cells/test_cells.tcl``. ``cells/build_cell.tcl`` draws one
 into build/gds, and ``cells/schematics.tcl`` writes its SPICE schematic into cells/ from the
-same parameters, one instance a finger and without the shorted dummies.
+same parameters. A pair has one instance a finger and no shorted dummies. A capacitor has one
+instance with the top plate first and the drawn w and l.
 
 ======================== ====== ====== ======= ======= ===============
 cell                     W (um) L (um) fingers dummies area (um2)
@@ -145,5 +184,15 @@ cc_pair_w0p42_l0p15_f4   0.42   0.15   4       1       26.9
 cc_pair_w1_l0p5_f12_d2   1      0.5    12      2       93.7
 ======================== ====== ====== ======= ======= ===============
 
-The areas are the figures of ``signoff run signoff/filpair.toml`` (the ``area_um2`` figures of
-its lvs check).
+================= ====== ====== ===============
+cell              W (um) L (um) area (um2)
+================= ====== ====== ===============
+mim_cap_w1_l1     1      1      1.6
+mim_cap_w3_l5     3      5      17.3
+mim_cap_w10_l10   10     10     105.7
+mim_cap_w1_l20    1      20     26.0
+================= ====== ====== ===============
+
+The smallest capacitor sits at capm.1 on both sides, and ``mim_cap_w1_l20`` at the capm.6
+ratio. The areas are the figures of ``signoff run signoff/filpair.toml`` (the ``area_um2``
+figures of its lvs check).

@@ -63,6 +63,9 @@ test cc_pair-fingers-fraction {fingers not a whole number} -body {
 test cc_pair-w-text {W not a number} -body {
     refused {filpair::cc_pair {*}[dict replace $pair -w four]} {*parameter w must be a number*}
 } -result refused
+test cc_pair-w-nan {W not a number in floating point} -body {
+    refused {filpair::cc_pair {*}[dict replace $pair -w NaN]} {*parameter w must be a finite number*}
+} -result refused
 test cc_pair-l-missing {L left out} -body {
     refused {filpair::cc_pair -w 4 -fingers 8} {*parameter l is missing*}
 } -result refused

@@ -32,6 +32,10 @@ proc filpair::require_number {who name value min {unit um}} {
     if {![string is double -strict $value]} {
         error "$who: parameter $name must be a number, got \"$value\""
     }
+    # NaN passes every comparison below, and Inf only fails later while snapping
+    if {!($value > -1e300 && $value < 1e300)} {
+        error "$who: parameter $name must be a finite number, got \"$value\""
+    }
     if {$value < $min - 1e-9} {
         error "$who: parameter $name must be at least [format %.6g $min] $unit, got $value"
     }

@@ -48,9 +48,16 @@ namespace eval filpair {
         m3.1        0.3
         m3.2        0.3
         m3.4        0.065
+        via3.4      0.06
+        m4.3        0.065
+        capm.1      1.0
+        capm.3      0.14
+        capm.4      0.14
         nwell.1     0.84
         nwell.2a    1.27
     }
+    # a ratio of the longer capm side to the shorter, not a length
+    set rule(capm.6) 20
 
     # smallest device the kit's nfet_01v8 and pfet_01v8 models bin
     variable device_min
