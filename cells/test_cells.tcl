@@ -12,4 +12,8 @@ set test_cells {
     switch_bank_w0p42_l4_b3  {switch_bank {-w 0.42 -l 4 -bits 3}}
     switch_bank_w0p42_l0p15_b1 {switch_bank {-w 0.42 -l 0.15 -bits 1 -wn 0.42 -wp 0.42 -linv 0.15}}
     switch_bank_w1_l1_b2     {switch_bank {-w 1 -l 1 -bits 2 -wn 0.5 -wp 1}}
+    mim_cap_w1_l1            {mim_cap {-w 1 -l 1}}
+    mim_cap_w3_l5            {mim_cap {-w 3 -l 5}}
+    mim_cap_w10_l10          {mim_cap {-w 10 -l 10}}
+    mim_cap_w1_l20           {mim_cap {-w 1 -l 20}}
 }
