@@ -131,6 +131,108 @@ s            met1    common source, dummies' gates and diffusions
 vss          met1    guard ring and substrate, body of every device
 ============ ======= ================================================
 
+filpair::mirror_load
+--------------------
+
+The PMOS current-mirror load: the diode device M3 (A) and the output device M4 (B) share one
+gate, in two rows with the same common-centroid order as ``cc_pair``, inside an n-well with
+its n+ ring tied to vdd.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+w, l        required   finger width and length
+fingers     required   fingers of each device, a multiple of 4
+dummies     1          dummies at each end of each row
+x, y        0          position of the upper row
+ring_width  0.34       n+ ring width
+ring_gap    0.4        clearance between the devices and the ring, at least 0.3 um
+=========== ========== ==================================================================
+
+Both rows end on the vdd source, and each dummy has gate, source and drain on vdd. The gate
+bus of each row (``g``) is joined on the left by a metal-1 strap, which meets the diode's drain
+bus through a via1 under the metal-3 strap of node x. The output's drain buses are joined on
+the right on metal 3. The shared source bus in the channel is carried on metal 1 to the right
+side of the ring. On a p row, a poly contact keeps 0.235 um from the diffusion (licon.9 with
+psdm.5a) rather than the 0.19 um of licon.14, so the channel between the rows is wider than in
+the NMOS pair.
+
+============ ======= ================================================
+pin          layer   net
+============ ======= ================================================
+x            met3    diode drain and both gates
+out          met3    output drain
+vdd          met1    n+ ring, sources, dummies and the n-well
+============ ======= ================================================
+
+filpair::tail_mirror
+--------------------
+
+The NMOS 1:N tail mirror in one row: the reference MB (two fingers, B) in the middle, N tail
+fingers (T) on each side, dummies at both ends, inside a p+ ring. The row reads
+``dTTTTTTTTTTBBTTTTTTTTTTd`` for the plan's ratio of 10.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+w, l        required   finger width and length of both devices
+ratio       required   N, an even number, so that each side's run of tail fingers starts
+                       and ends on vss
+dummies     1          dummies at each end
+x, y        0          position of the row
+ring_width  0.34       p+ ring width
+ring_gap    0.4        clearance between the devices and the ring, at least 0.3 um
+=========== ========== ==================================================================
+
+The row ends on vss, and the dummies have gate, source and drain on vss. The shared gate bus
+meets MB's drain bus through a metal-1 strap on the left, which is the bias pin. The tail
+drain is taken to a metal-3 pad on the right, stretched to the metal-3 area rule (m3.6). The
+source bus is carried on metal 1 to both sides of the ring.
+
+============ ======= ================================================
+pin          layer   net
+============ ======= ================================================
+bias         met1    MB's drain and both gates (the 10 uA input)
+tail         met3    MT's drain
+vss          met1    p+ ring, sources, dummies and the substrate
+============ ======= ================================================
+
+filpair::switch_bank
+--------------------
+
+The gain switches: bit k drives 2^k NMOS unit switches between nets a and b through its own
+CMOS inverter, so a bit at 1 turns its switches off. The switches and the inverters' NMOS sit
+in one p+ ring, and the inverters' PMOS in an n-well with its n+ ring above it.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+w, l        0.42, 4    unit switch width and length
+bits        3          number of code bits, 1 to 4
+wn, wp      0.42, 0.84 inverter NMOS and PMOS widths
+linv        0.15       inverter length
+x, y        0          lower-left corner of the switch rows
+ring_width  0.34       width of both rings
+ring_gap    0.4        clearance between the devices and each ring, at least 0.3 um
+=========== ========== ==================================================================
+
+Each bit's switches form their own row (one gate net a row), stacked with bit 0 lowest, so the
+switch rows are not matched rows and carry no dummies. Net a is the rows' source side, joined
+on the left by a metal-1 strap, and net b their drain side, joined on the left by a metal-3
+strap. The inverters stand in columns to the right, the NMOS at the bottom of the p ring and
+the PMOS in the n ring, with their gates turned toward each other. Each column has a metal-3
+input line (``code0`` and up) between its two gates and a metal-3 output line that also
+reaches its bit's switch gates on metal 2.
+
+============ ======= ================================================
+pin          layer   net
+============ ======= ================================================
+a, b         met1, met3 the two shunted nets
+code0..      met3    code inputs, bit 0 first
+vdd          met1    n+ ring and the inverters' PMOS sources
+vss          met1    p+ ring and the inverters' NMOS sources
+============ ======= ================================================
+
 filpair::mim_cap
 ----------------
 
@@ -173,16 +275,28 @@ Test cells
 
 The test cells are listed in ``cells/test_cells.tcl``. ``cells/build_cell.tcl`` draws one
 into build/gds, and ``cells/schematics.tcl`` writes its SPICE schematic into cells/ from the
-same parameters. A pair has one instance a finger and no shorted dummies. A capacitor has one
+same parameters. A transistor cell has one instance a finger and no shorted dummies. A capacitor has one
 instance with the top plate first and the drawn w and l.
 
-======================== ====== ====== ======= ======= ===============
-cell                     W (um) L (um) fingers dummies area (um2)
-======================== ====== ====== ======= ======= ===============
-cc_pair_w4_l1_f8         4      1      8       1       189.6
-cc_pair_w0p42_l0p15_f4   0.42   0.15   4       1       26.9
-cc_pair_w1_l0p5_f12_d2   1      0.5    12      2       93.7
-======================== ====== ====== ======= ======= ===============
+========================== ====== ====== ================ ===============
+cell                       W (um) L (um) size             area (um2)
+========================== ====== ====== ================ ===============
+cc_pair_w4_l1_f8           4      1      8 fingers        189.6
+cc_pair_w0p42_l0p15_f4     0.42   0.15   4 fingers        26.9
+cc_pair_w1_l0p5_f12_d2     1      0.5    12 fingers, 2 d  93.7
+mirror_load_w8_l1_f8       8      1      8 fingers        321.7
+mirror_load_w0p42_l0p15_f4 0.42   0.15   4 fingers        29.1
+mirror_load_w2_l0p5_f4_d2  2      0.5    4 fingers, 2 d   77.4
+tail_mirror_w4_l1_r10      4      1      ratio 10         238.9
+tail_mirror_w0p42_l0p15_r2 0.42   0.15   ratio 2          22.6
+tail_mirror_w1_l0p5_r4_d2  1      0.5    ratio 4, 2 d     56.9
+switch_bank_w0p42_l4_b3    0.42   4      3 bits           378.3
+switch_bank_w0p42_l0p15_b1 0.42   0.15   1 bit, wp 0.42   63.3
+switch_bank_w1_l1_b2       1      1      2 bits, wn 0.5,  140.4
+                                         wp 1
+========================== ====== ====== ================ ===============
+
+"2 d" is two dummies at each end of each row; every other matched cell has one.
 
 ================= ====== ====== ===============
 cell              W (um) L (um) area (um2)
