@@ -75,3 +75,30 @@ First review
      - low
      - The long Monte Carlo study takes its seeds from ``signoff sim --samples``.
      - Not built yet: the long offset study (signoff/pending, deliverable:monte_carlo).
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with no simulation, raised the cases
+below. Each is checked by the shortest simulation that shows it once the part it concerns is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - case
+     - rule taken into the design
+     - state
+   * - C1
+     - The crossings study ran only the shortest bench (op), which prints the supply current
+       alone. A cell that loses its gain, noise or bandwidth at sf or fs, hot or cold, would
+       pass both sign-off (which runs sf and fs only at 27 C) and the study. The first sizing
+       fell to 20.9 dB of top gain at sf, -40 C and 1.62 V while op still balanced, and the
+       tail keeps only about 8 mV of saturation margin at fs and -40 C.
+     - The crossings study runs the op, ac and noise benches at every crossing and the offset
+       samples at sf and fs at -40 and 125 C, and compares every binding figure with its
+       limit.
+     - Not built yet: the study and the benches do not exist. The rule is in the study's row
+       of signoff/pending.
