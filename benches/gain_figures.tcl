@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# gain_top_db, gain_range_db and gain_step_min_db from the ac bench's gain at each code
+# usage: tclsh benches/gain_figures.tcl [run.log]; without an argument $SIGNOFF_DIR/run.log
+
+proc fail {message} {
+    puts stderr "gain_figures: $message"
+    exit 1
+}
+
+proc code_gains {text codes} {
+    set gains {}
+    foreach {- code value} [regexp -all -inline -line {^gain_db_code(\d+)\s*=\s*(\S*)\s*$} $text] {
+        if {![string is double -strict $value]} {
+            error "gain at code $code is not a number: \"$value\""
+        }
+        if {[dict exists $gains $code]} {
+            error "gain at code $code is printed twice"
+        }
+        dict set gains $code $value
+    }
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $gains $code]} {
+            error "no gain at code $code"
+        }
+    }
+    if {[dict size $gains] != $codes} {
+        error "gains at codes outside 0 to [expr {$codes - 1}]"
+    }
+    return [lmap code [lsort -integer [dict keys $gains]] {dict get $gains $code}]
+}
+
+# gains in code order: the top code's gain, the range and the smallest step up
+proc figures {gains} {
+    set steps {}
+    foreach low [lrange $gains 0 end-1] high [lrange $gains 1 end] {
+        lappend steps [expr {$high - $low}]
+    }
+    return [dict create \
+        gain_top_db [lindex $gains end] \
+        gain_range_db [expr {[lindex $gains end] - [lindex $gains 0]}] \
+        gain_step_min_db [tcl::mathfunc::min {*}$steps]]
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv]} {
+        set log [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set log [file join $env(SIGNOFF_DIR) run.log]
+    } else {
+        fail "no run.log given and SIGNOFF_DIR is not set"
+    }
+    if {[catch {open $log} f]} {
+        fail "cannot read $log"
+    }
+    set text [read $f]
+    close $f
+    if {[catch {code_gains $text 8} gains]} {
+        fail "$log: $gains"
+    }
+    dict for {name value} [figures $gains] {
+        puts "$name = [format %.4f $value]"
+    }
+}

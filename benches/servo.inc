@@ -1,0 +1,17 @@
+* gain cell under test with its supply, reference, code and servo
+.param vcm=0.85 c0=1 c1=1 c2=1 servo_start=0
+
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+vc0 code0 0 {c0*vdd}
+vc1 code1 0 {c1*vdd}
+vc2 code2 0 {c2*vdd}
+xdut inp inn out ibias code0 code1 code2 vdd 0 gain_cell
+cl out 0 {cload}
+
+* the integrator drives inn until out equals x; tanh keeps inn within 100 mV of vcm
+gservo 0 int out xdut.x 1u
+cservo int 0 1
+binn innservo 0 v = {vcm} + 0.1*tanh(v(int))
+vinn inn innservo dc 0 ac {acn}
+.nodeset v(int)={servo_start} v(inn)={vcm}
