@@ -27,7 +27,11 @@ First review
      - The servo output is limited to 100 mV around the common mode, started by a
        ``.nodeset`` at the common mode, and followed by a balance check (|v(out) - v(x)| under
        1 mV, |v(inn) - v(inp)| under 50 mV) that ends the run with an error and no figure.
-     - Not built yet: the benches belong to the gain cell's schematic work.
+     - tests/benches.test runs the op bench with its servo output stuck at 400 V, with the
+       output held 1.1 mV and -1.1 mV off x, and with the inputs held 51 mV apart, and each
+       ends in error with no figure. At 0.9 mV and 49 mV the bench passes. In
+       ``signoff run signoff/filpair.toml`` the ac bench balanced at all seven corners and
+       eight codes.
    * - R2
      - Pair dummies that share a diffusion with X, the output or the tail node either short
        that node to a rail or leave extra devices that the schematic does not have, so LVS
@@ -47,7 +51,10 @@ First review
      - The row-based fault stays in as a listed miss with its figures. A second fault draws
        the pair at half width against an unchanged schematic and is caught by LVS. The
        design is not weakened to catch the first.
-     - Not built yet: both faults need the gain cell (signoff/pending, fault rows).
+     - The row-based entry ``half_width_pair`` is in signoff/filpair.toml. In
+       ``signoff run signoff/filpair.toml`` on the schematic it was not caught: the worst noise
+       rose from 19.8 to 26.8 nV/rtHz against 40, as expected, and it is listed in
+       signoff/pending. The layout-only entry needs the gain cell's layout (not drawn yet).
    * - R4
      - The sf corner fails the top gain at low supply with the first sizing (20.9 dB at
        -40 C and 1.62 V), because both the pair's headroom terms fall at once.
@@ -61,7 +68,20 @@ First review
      - medium
      - The tail fault cuts the strap from the tail drain to the pair's common source, with
        one entry on gain_top and one on ugb_top.
-     - Not built yet: needs the gain cell (signoff/pending, fault rows).
+     - The entries ``tail_open_gain_top`` and ``tail_open_ugb_top`` patch the schematic
+       generator. In ``signoff run signoff/filpair.toml`` neither was caught, because the cut
+       strap also leaves no balanced operating point: at tt and code 7 the output sat at
+       0.48 V against 1.18 V at x, and the ac run ended in error under the R1 check. signoff
+       counts a void run as no catch, so both entries are listed in signoff/pending. The
+       case is new to this review and is kept as finding R5a below.
+   * - R5a
+     - With the tail drain strap cut, the pair carries only leakage and the servo cannot bring
+       the output to x within its 100 mV range at any code, so the ac bench ends in error
+       rather than printing the low gain that the first review expected.
+     - medium
+     - None in the design: the bench must refuse an unbalanced point (R1), and the cell is
+       not weakened to make the fault measurable. The two entries stay in as listed misses.
+     - ``signoff run signoff/filpair.toml``, faults check, and the rows of signoff/pending.
    * - R6
      - A merged device stands for all of a group's fingers, falls in another model bin and
        draws one mismatch sample, so the planning figures were off.
