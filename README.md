@@ -7,6 +7,10 @@ tail. A 3-bit code switches binary-weighted NMOS shunts between the mirror's dio
 output, which sets the gain from code 0 (lowest) to code 7 (the plain five-transistor stage).
 The limits that the cell must meet are in signoff/filpair.limits.toml.
 
+The gain cell's schematic (cells/gain_cell.spice) is generated from the device table and
+simulated by the testbenches at the seven corners of the specification. doc/datasheet.rst gives
+the results.
+
 The primitive library (lib/filpair) paints its own geometry in Magic. Each procedure checks its
 parameters, draws, and returns the bounding box and pin shapes. doc/primitives.rst describes
 them.
@@ -26,9 +30,11 @@ signoff/pending with its reason.
 | folder | contents |
 | --- | --- |
 | lib/filpair/ | primitive library (Tcl package for Magic) |
-| cells/ | test-cell table, layout driver, schematic generator and generated schematics |
+| cells/ | test-cell table, layout driver, schematic generators and generated schematics |
+| sizing/ | device table of the gain cell |
+| benches/ | ngspice testbenches (op, ac, noise, offset, cmrr) and the servo fixture they share |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/fixtures/ (taken from elsewhere), tests/faults/ (patches) |
-| doc/ | primitive reference and design review |
+| doc/ | datasheet, primitive reference and design review |
 
 Layouts, extraction output and logs are written under build/ and never committed.
