@@ -1,12 +1,13 @@
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH   ?= tclsh
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS := $(shell $(TCLSH) scripts/cell_names.tcl)
 GDS   := $(CELLS:%=build/gds/%.gds)
 LIB   := $(wildcard lib/filpair/*.tcl)
 
-.PHONY: all layouts schematics test unit signoff pending clean
+.PHONY: all layouts schematics test unit check-layout signoff pending clean
 
 all: layouts schematics
 
@@ -23,10 +24,14 @@ schematics:
 unit:
 	$(TCLSH) tests/all.tcl
 
+check-layout: $(GDS)
+	@test -n "$(GDS)" || (echo "check-layout: no test cells"; exit 1)
+	@status=0; for gds in $(GDS); do $(PYTHON_EXE) checks/layout_check.py $$gds || status=1; done; exit $$status
+
 signoff: layouts
 	signoff run signoff/filpair.toml
 
-test: unit layouts
+test: unit layouts check-layout
 	signoff run signoff/filpair.toml
 
 pending:

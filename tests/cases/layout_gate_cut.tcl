@@ -1,0 +1,29 @@
+# CASE=cell GDS=file: the smallest input pair with the first A gate of the upper row stopping
+# halfway across its diffusion
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require filpair
+units internal
+snap internal
+cellname rename (UNNAMED) $env(CASE)
+load $env(CASE)
+
+if {[catch {
+    set pair [filpair::cc_pair -w 0.42 -l 0.15 -fingers 4]
+    lassign [lindex [dict get $pair row_upper gates] 1] letter rect
+    if {$letter ne "A"} {
+        error "the second gate of the upper row is $letter, not A"
+    }
+    lassign [filpair::rect_units $rect] x0 y0 x1 y1
+} message]} {
+    puts stderr "$env(CASE): $message"
+    exit 1
+}
+
+# the upper row takes its gates out at the top, so the lower half of the channel goes
+box values $x0 $y0 $x1 [expr {($y0 + $y1) / 2}]
+erase poly
+
+select top cell
+gds write $env(GDS)
+quit -noprompt

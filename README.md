@@ -19,7 +19,7 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing it
 signoff/pending with its reason.
 
     make          # builds every layout and netlist from source
-    make test     # unit tests, then signoff run signoff/filpair.toml
+    make test     # unit tests, the layout check, then signoff run signoff/filpair.toml
 
 ## Layout
 
@@ -28,7 +28,8 @@ signoff/pending with its reason.
 | lib/filpair/ | primitive library (Tcl package for Magic) |
 | cells/ | test-cell table, layout driver, schematic generator and generated schematics |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
+| checks/ | the project's own layout check of guard rings and dummies |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/fixtures/ (taken from elsewhere), tests/faults/ (patches) |
-| doc/ | primitive reference and design review |
+| doc/ | primitive reference, layout check and design review |
 
 Layouts, extraction output and logs are written under build/ and never committed.
