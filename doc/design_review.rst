@@ -41,9 +41,12 @@ First review
        the source. The pair's dummies have gate and both diffusions on the common source,
        the load's and the tail mirror's on their rail. ``filpair::fet_row`` refuses an odd
        run or a dummy inside a row.
-     - LVS of the cc_pair test cells (``signoff run signoff/filpair.toml``, lvs check: three
-       cells pass with the dummies dropped as shorted devices). The mirror load, tail mirror
-       and gain cell are not drawn yet.
+     - Covered for the primitives. In ``signoff run signoff/filpair.toml`` the lvs check
+       passes on the three cc_pair, three mirror_load and three tail_mirror test cells with
+       their dummies dropped as shorted devices and no extra device. The layout check
+       (checks/layout_check.py, ``make check-layout``) finds a dummy at both ends of every
+       matched row, and its faults ``guard_ring_removed`` and ``dummies_removed`` are caught.
+       The gain cell's layout is not drawn yet.
    * - R3
      - No binding row catches the input pair cut to half width. The top gain, bandwidth,
        noise and offset all move but stay inside their limits.
