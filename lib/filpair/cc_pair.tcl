@@ -8,16 +8,9 @@ proc filpair::cc_pair_defaults {} {
 
 proc filpair::cc_pair_check {who arglist} {
     set p [options $who [cc_pair_defaults] $arglist]
-    dict with p {}
-    require_width $who $w
-    require_length $who $l
+    matched_check $who $p p
     # each row holds half the fingers of each device in runs of even length
-    require_count $who fingers $fingers 1 4
-    require_count $who dummies $dummies
-    require_number $who x $x -1e6
-    require_number $who y $y -1e6
-    require_number $who ring_gap $ring_gap 0.3
-    guard_ring_check $who [list -box {0 0 1 1} -type p -width $ring_width]
+    require_count $who fingers [dict get $p fingers] 1 4
     return $p
 }
 

@@ -2,6 +2,18 @@
 
 namespace eval filpair {}
 
+# checks shared by the matched primitives; each adds its own count check
+proc filpair::matched_check {who p ring_type} {
+    dict with p {}
+    require_width $who $w
+    require_length $who $l
+    require_count $who dummies $dummies
+    require_number $who x $x -1e6
+    require_number $who y $y -1e6
+    require_number $who ring_gap $ring_gap 0.3
+    guard_ring_check $who [list -box {0 0 1 1} -type $ring_type -width $ring_width]
+}
+
 # two rows with their source buses merged in the channel between them; the lower row
 # is the upper one flipped, with its gates taken out at the bottom
 proc filpair::two_rows {type w l upper lower x y gate_nets} {

@@ -8,15 +8,8 @@ proc filpair::mirror_load_defaults {} {
 
 proc filpair::mirror_load_check {who arglist} {
     set p [options $who [mirror_load_defaults] $arglist]
-    dict with p {}
-    require_width $who $w
-    require_length $who $l
-    require_count $who fingers $fingers 1 4
-    require_count $who dummies $dummies
-    require_number $who x $x -1e6
-    require_number $who y $y -1e6
-    require_number $who ring_gap $ring_gap 0.3
-    guard_ring_check $who [list -box {0 0 1 1} -type n -width $ring_width]
+    matched_check $who $p n
+    require_count $who fingers [dict get $p fingers] 1 4
     return $p
 }
 

@@ -8,16 +8,9 @@ proc filpair::tail_mirror_defaults {} {
 
 proc filpair::tail_mirror_check {who arglist} {
     set p [options $who [tail_mirror_defaults] $arglist]
-    dict with p {}
-    require_width $who $w
-    require_length $who $l
+    matched_check $who $p p
     # MT has 2N fingers, N on each side of MB, in runs that start and end on vss
-    require_count $who ratio $ratio 1
-    require_count $who dummies $dummies
-    require_number $who x $x -1e6
-    require_number $who y $y -1e6
-    require_number $who ring_gap $ring_gap 0.3
-    guard_ring_check $who [list -box {0 0 1 1} -type p -width $ring_width]
+    require_count $who ratio [dict get $p ratio] 1
     return $p
 }
 

@@ -1,12 +1,6 @@
 # CASE=cell GDS=file ROW=upper|lower END=left|right TURN=0|90: the smallest input pair without one
 # dummy gate, turned clockwise with TURN=90 so that its rows run upward
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require filpair
-units internal
-snap internal
-cellname rename (UNNAMED) $env(CASE)
-load $env(CASE)
+source [file join [file dirname [file normalize [info script]]] layout_case.tcl]
 
 if {[catch {
     set pair [filpair::cc_pair -w 0.42 -l 0.15 -fingers 4]
@@ -43,6 +37,4 @@ if {$env(TURN) == 90} {
     select clear
 }
 
-select top cell
-gds write $env(GDS)
-quit -noprompt
+write_case

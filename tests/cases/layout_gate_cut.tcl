@@ -1,12 +1,6 @@
 # CASE=cell GDS=file: the smallest input pair with the first A gate of the upper row stopping
 # halfway across its diffusion
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require filpair
-units internal
-snap internal
-cellname rename (UNNAMED) $env(CASE)
-load $env(CASE)
+source [file join [file dirname [file normalize [info script]]] layout_case.tcl]
 
 if {[catch {
     set pair [filpair::cc_pair -w 0.42 -l 0.15 -fingers 4]
@@ -24,6 +18,4 @@ if {[catch {
 box values $x0 $y0 $x1 [expr {($y0 + $y1) / 2}]
 erase poly
 
-select top cell
-gds write $env(GDS)
-quit -noprompt
+write_case

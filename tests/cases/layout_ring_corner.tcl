@@ -1,12 +1,6 @@
 # CASE=cell GDS=file CORNER=lower_left|lower_right|upper_left|upper_right: the smallest input pair
 # with the tap of one ring corner erased, so that two sides meet only at a point
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require filpair
-units internal
-snap internal
-cellname rename (UNNAMED) $env(CASE)
-load $env(CASE)
+source [file join [file dirname [file normalize [info script]]] layout_case.tcl]
 
 if {[catch {
     set pair [filpair::cc_pair -w 0.42 -l 0.15 -fingers 4]
@@ -27,6 +21,4 @@ if {[catch {
 box values {*}$corner
 erase psd
 
-select top cell
-gds write $env(GDS)
-quit -noprompt
+write_case

@@ -1,12 +1,6 @@
 # CASE=cell GDS=file SIDE=bottom|top|left|right: the smallest input pair with a 5 nm cut in the
 # tap of one ring side
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require filpair
-units internal
-snap internal
-cellname rename (UNNAMED) $env(CASE)
-load $env(CASE)
+source [file join [file dirname [file normalize [info script]]] layout_case.tcl]
 
 if {[catch {
     set pair [filpair::cc_pair -w 0.42 -l 0.15 -fingers 4]
@@ -37,6 +31,4 @@ erase psc
 paint li
 paint m1
 
-select top cell
-gds write $env(GDS)
-quit -noprompt
+write_case

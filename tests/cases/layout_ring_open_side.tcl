@@ -1,11 +1,5 @@
 # CASE=cell GDS=file SIDE=bottom|top|left|right: the smallest input pair with one side of its ring erased
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require filpair
-units internal
-snap internal
-cellname rename (UNNAMED) $env(CASE)
-load $env(CASE)
+source [file join [file dirname [file normalize [info script]]] layout_case.tcl]
 
 if {[catch {
     set pair [filpair::cc_pair -w 0.42 -l 0.15 -fingers 4]
@@ -23,6 +17,4 @@ if {[catch {
 box values $x0 $y0 $x1 $y1
 erase *
 
-select top cell
-gds write $env(GDS)
-quit -noprompt
+write_case

@@ -1,11 +1,5 @@
 # CASE=cell GDS=file ROW=n|p RING=n|p WELL=keep|cut: one dAABBd row in a guard ring of either type
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require filpair
-units internal
-snap internal
-cellname rename (UNNAMED) $env(CASE)
-load $env(CASE)
+source [file join [file dirname [file normalize [info script]]] layout_case.tcl]
 
 set row_options [list -type $env(ROW) -w 1 -l 0.15 -pattern dAABBd]
 if {[catch {
@@ -40,6 +34,4 @@ if {[catch {
     exit 1
 }
 
-select top cell
-gds write $env(GDS)
-quit -noprompt
+write_case

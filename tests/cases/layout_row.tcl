@@ -1,11 +1,5 @@
 # CASE=cell GDS=file PATTERN=fingers TIE=0|1 PLACE=inside|beside WELL=none|half: one NMOS row and a p+ ring
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require filpair
-units internal
-snap internal
-cellname rename (UNNAMED) $env(CASE)
-load $env(CASE)
+source [file join [file dirname [file normalize [info script]]] layout_case.tcl]
 
 if {[catch {
     set row [filpair::fet_row -type n -w 1 -l 0.15 -pattern $env(PATTERN)]
@@ -40,6 +34,4 @@ if {[catch {
     exit 1
 }
 
-select top cell
-gds write $env(GDS)
-quit -noprompt
+write_case
