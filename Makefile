@@ -6,9 +6,9 @@ CELLS := $(shell $(TCLSH) scripts/cell_names.tcl)
 GDS   := $(CELLS:%=build/gds/%.gds)
 LIB   := $(wildcard lib/filpair/*.tcl)
 
-.PHONY: all layouts schematics test unit signoff pending clean
+.PHONY: all layouts schematics sizing test unit signoff pending clean
 
-all: layouts schematics
+all: layouts schematics sizing
 
 layouts: $(GDS)
 
@@ -19,6 +19,9 @@ build/gds/%.gds: $(LIB) cells/test_cells.tcl cells/build_cell.tcl
 
 schematics:
 	$(TCLSH) cells/schematics.tcl
+
+sizing:
+	$(TCLSH) sizing/sizing.tcl
 
 unit:
 	$(TCLSH) tests/all.tcl

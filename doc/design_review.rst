@@ -89,7 +89,11 @@ First review
      - Every sizing and lambda run simulates one instance a finger at the drawn width, as the
        extracted netlist has them. The test-cell schematics are written the same way.
      - Schematics: ``cells/schematics.tcl`` writes one instance a finger, and LVS of the
-       cc_pair test cells matches them. The sizing report is not built yet.
+       cc_pair test cells matches them. Sizing: every lambda and gain run of ``make sizing``
+       simulates one instance a finger. Its report gives a top gain of 39.83 dB at sf, equal
+       to the finger-level gain_top of ``signoff sim signoff/filpair.toml ac --schematic
+       --corner sf`` (39.831 dB), so within 0.2 dB. doc/sizing.rst holds the report's
+       figures.
    * - R7
      - ``set rndseed`` in .spiceinit did not repeat mismatch samples in ngspice 45.
      - low

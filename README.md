@@ -18,7 +18,8 @@ A machine with Magic 8.3, netgen, ngspice 45, KLayout, the sky130A kit under `$P
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending with its reason.
 
-    make          # builds every layout and netlist from source
+    make          # builds every layout and netlist from source and prints the sizing report
+    make sizing   # device table, gain cell schematic and sizing report only
     make test     # unit tests, then signoff run signoff/filpair.toml
 
 ## Layout
@@ -27,8 +28,9 @@ signoff/pending with its reason.
 | --- | --- |
 | lib/filpair/ | primitive library (Tcl package for Magic) |
 | cells/ | test-cell table, layout driver, schematic generator and generated schematics |
+| sizing/ | sizing targets and code, and the device table it generates |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/fixtures/ (taken from elsewhere), tests/faults/ (patches) |
-| doc/ | primitive reference and design review |
+| doc/ | primitive reference, sizing method, datasheet and design review |
 
 Layouts, extraction output and logs are written under build/ and never committed.
