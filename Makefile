@@ -9,9 +9,9 @@ GDS   := $(CELLS:%=build/gds/%.gds)
 CHECKED := $(filter-out build/gds/mim_cap_%,$(GDS))
 LIB   := $(wildcard lib/filpair/*.tcl)
 
-.PHONY: all layouts schematics test unit check-layout signoff pending clean
+.PHONY: all layouts schematics sizing test unit check-layout signoff pending clean
 
-all: layouts schematics
+all: layouts schematics sizing
 
 layouts: $(GDS)
 
@@ -22,6 +22,9 @@ build/gds/%.gds: $(LIB) cells/test_cells.tcl cells/build_cell.tcl
 
 schematics:
 	$(TCLSH) cells/schematics.tcl
+
+sizing:
+	$(TCLSH) sizing/sizing.tcl
 
 unit:
 	$(TCLSH) tests/all.tcl

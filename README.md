@@ -22,7 +22,7 @@ A machine with Magic 8.3, netgen, ngspice 45, KLayout, the sky130A kit under `$P
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending with its reason.
 
-    make          # builds every layout and netlist from source
+    make          # builds every layout and netlist from source and prints the sizing report
     make test     # unit tests, the layout check, then signoff run signoff/filpair.toml
 
 ## Layout
@@ -31,11 +31,11 @@ signoff/pending with its reason.
 | --- | --- |
 | lib/filpair/ | primitive library (Tcl package for Magic) |
 | cells/ | test-cell table, layout driver, schematic generators and generated schematics |
-| sizing/ | device table of the gain cell |
+| sizing/ | sizing targets and code, and the device table it generates |
 | benches/ | ngspice testbenches (op, ac, noise, offset, cmrr) and the servo fixture they share |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
 | checks/ | the project's own layout check of guard rings and dummies |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/fixtures/ (taken from elsewhere), tests/faults/ (patches) |
-| doc/ | datasheet, primitive reference, layout check and design review |
+| doc/ | datasheet, primitive reference, sizing method, layout check and design review |
 
 Layouts, extraction output and logs are written under build/ and never committed.
