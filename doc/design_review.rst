@@ -25,8 +25,8 @@ First review
        operating point and exits 0 with the servo unbalanced.
      - high
      - The servo output is limited to 100 mV around the common mode, started by a
-       ``.nodeset`` at the common mode, and followed by a balance check (|v(out) - v(x)| under
-       1 mV, |v(inn) - v(inp)| under 50 mV) that ends the run with an error and no figure.
+       ``.nodeset`` at the common mode, and followed by a balance check (out within 1 mV of x,
+       inn within 50 mV of inp) that ends the run with an error and no figure.
      - tests/benches.test runs the op bench with its servo output stuck at 400 V, with the
        output held 1.1 mV and -1.1 mV off x, and with the inputs held 51 mV apart, and each
        ends in error with no figure. At 0.9 mV and 49 mV the bench passes. In
@@ -72,19 +72,19 @@ First review
      - The tail fault cuts the strap from the tail drain to the pair's common source, with
        one entry on gain_top and one on ugb_top.
      - The entries ``tail_open_gain_top`` and ``tail_open_ugb_top`` patch the schematic
-       generator. In ``signoff run signoff/filpair.toml`` neither was caught, because the cut
-       strap also leaves no balanced operating point: at tt and code 7 the output sat at
-       0.48 V against 1.18 V at x, and the ac run ended in error under the R1 check. signoff
-       counts a void run as no catch, so both entries are listed in signoff/pending. The
-       case is new to this review and is kept as finding R5a below.
+       generator. In ``signoff run signoff/filpair.toml`` both are caught on the schematic:
+       the top gain falls to 14.2 to 16.1 dB and the unity-gain frequency to 22 to 25 Hz at
+       the seven corners, with the servo balanced and no run void.
    * - R5a
-     - With the tail drain strap cut, the pair carries only leakage and the servo cannot bring
-       the output to x within its 100 mV range at any code, so the ac bench ends in error
-       rather than printing the low gain that the first review expected.
+     - The servo's integrator node had no DC path, so ngspice solved the loop through gmin
+       alone. With the tail strap cut, the DC solve failed at some codes and ngspice fell back
+       to a transient operating point (tt, code 7: output 0.48 V against 1.18 V at x), which
+       the R1 check turned into an error, so the tail faults ended in a void run and no catch.
      - medium
-     - None in the design: the bench must refuse an unbalanced point (R1), and the cell is
-       not weakened to make the fault measurable. The two entries stay in as listed misses.
-     - ``signoff run signoff/filpair.toml``, faults check, and the rows of signoff/pending.
+     - A 1 TOhm resistor from the integrator node to ground gives the loop a DC solution.
+       Its pole and noise lie far below every figure, and the cell's figures did not move.
+     - ``signoff run signoff/filpair.toml``: the same figures on the unchanged cell, and both
+       tail faults caught.
    * - R6
      - A merged device stands for all of a group's fingers, falls in another model bin and
        draws one mismatch sample, so the planning figures were off.

@@ -224,14 +224,15 @@ the PMOS in the n ring, with their gates turned toward each other. Each column h
 input line (``code0`` and up) between its two gates and a metal-3 output line that also
 reaches its bit's switch gates on metal 2.
 
-============ ======= ================================================
-pin          layer   net
-============ ======= ================================================
-a, b         met1, met3 the two shunted nets
-code0..      met3    code inputs, bit 0 first
-vdd          met1    n+ ring and the inverters' PMOS sources
-vss          met1    p+ ring and the inverters' NMOS sources
-============ ======= ================================================
+============ ========== ================================================
+pin          layer      net
+============ ========== ================================================
+a            met1       one shunted net, the switches' source side
+b            met3       the other shunted net, the switches' drain side
+code0..      met3       code inputs, bit 0 first
+vdd          met1       n+ ring and the inverters' PMOS sources
+vss          met1       p+ ring and the inverters' NMOS sources
+============ ========== ================================================
 
 filpair::mim_cap
 ----------------
