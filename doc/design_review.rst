@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the gain cell and its library was reviewed before any layout was drawn. Each
-finding below carries the case that shows it, the change made to the design or its
+The findings below were raised against the plan of the gain cell and its library before any
+layout was drawn. Each carries the case that shows it, the change made to the design or its
 verification, and the test or run that covers it in this project. A row whose covering test
 does not exist yet says so, and its item stays in signoff/pending.
 
