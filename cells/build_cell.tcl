@@ -1,11 +1,10 @@
-# CELL=name GDS=file magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/build_cell.tcl
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require filpair
 source [file join $root cells test_cells.tcl]
 
 if {![info exists env(CELL)] || ![info exists env(GDS)]} {
-    puts stderr "build_cell: set CELL and GDS"
+    puts stderr "build_cell: set CELL to a cell of cells/test_cells.tcl and GDS to the file to write"
     exit 1
 }
 set cell $env(CELL)
@@ -16,6 +15,7 @@ if {![dict exists $test_cells $cell]} {
 }
 lassign [dict get $test_cells $cell] procedure parameters
 
+# draw and write
 units internal
 snap internal
 cellname rename (UNNAMED) $cell

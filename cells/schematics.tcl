@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# writes cells/CELL.spice for every test cell in cells/test_cells.tcl
 set here [file dirname [file normalize [info script]]]
 source [file join $here test_cells.tcl]
 set out [expr {[llength $argv] ? [lindex $argv 0] : $here}]
@@ -13,7 +12,7 @@ proc option {parameters name default} {
     return $default
 }
 
-# one instance a finger, as Magic extracts them; shorted dummies are left out
+# one instance a finger without the shorted dummies, as Magic extracts them
 proc fingers {prefix count d g s b model w l} {
     set lines {}
     for {set i 1} {$i <= $count} {incr i} {

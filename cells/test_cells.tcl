@@ -1,4 +1,3 @@
-# test cells of the primitive library: cell name, procedure and its parameters
 set test_cells {
     cc_pair_w4_l1_f8         {cc_pair {-w 4 -l 1 -fingers 8 -dummies 1}}
     cc_pair_w0p42_l0p15_f4   {cc_pair {-w 0.42 -l 0.15 -fingers 4 -dummies 1}}

@@ -23,7 +23,7 @@ LAYERS = {
     "psdm": (94, 20),
 }
 
-# conductors from the bottom up, with the source and drain pieces joining at licon
+# conductors, bottom up
 STACK = ["poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -42,7 +42,8 @@ def um(value, dbu):
     return "0" if text in ("", "-0") else text
 
 
-# boolean results are not merged, and corners that only touch must not close a ring
+# Boolean results come out unmerged, and min_coherence keeps corners that only touch from
+# closing a ring.
 def merged(region):
     region = region.dup()
     region.min_coherence = True
@@ -55,7 +56,7 @@ def read_layout(path):
         raise CheckError("%s: no such file" % path)
     with open(path, "rb") as handle:
         head = handle.read(len(GDS_HEADER))
-    # KLayout guesses the format from the content, so a text file could pass as another format
+    # KLayout guesses the format from the content and could take a text file for another one.
     if head != GDS_HEADER:
         raise CheckError("%s: not a GDS file" % path)
     layout = db.Layout()
@@ -88,7 +89,7 @@ def read_layers(layout, cell):
 
 
 def inner_point(polygon, dbu):
-    # the mean of a convex piece's corners lies inside it
+    # centre of a convex piece
     piece = polygon.decompose_convex()[0]
     points = list(piece.each_point())
     x = sum(point.x for point in points) / len(points)
@@ -97,20 +98,20 @@ def inner_point(polygon, dbu):
 
 
 def extract_nets(cell, dbu, layers, sd):
-    l2n = db.LayoutToNetlist(cell.name, dbu)
+    extractor = db.LayoutToNetlist(cell.name, dbu)
     conductors = {name: layers[name].dup() for name in STACK}
     conductors["sd"] = sd.dup()
     for name, region in conductors.items():
-        l2n.register(region, name)
-        l2n.connect(region)
+        extractor.register(region, name)
+        extractor.connect(region)
     for lower, upper in zip(STACK, STACK[1:]):
-        l2n.connect(conductors[lower], conductors[upper])
-    l2n.connect(conductors["sd"], conductors["licon"])
-    l2n.extract_netlist()
+        extractor.connect(conductors[lower], conductors[upper])
+    extractor.connect(conductors["sd"], conductors["licon"])
+    extractor.extract_netlist()
 
     def probe(layer, polygon):
         point = inner_point(polygon, dbu)
-        net = l2n.probe_net(conductors[layer], point)
+        net = extractor.probe_net(conductors[layer], point)
         if net is None:
             raise RuntimeError("no %s net at %s" % (layer, point))
         return net.cluster_id
@@ -143,7 +144,7 @@ class Row:
     def matched(self):
         active = [device for device in self.devices if not device["dummy"]]
         gates = {device["gate"] for device in active}
-        # source and drain are interchangeable, so two drains differ when the net pairs differ
+        # Source and drain are interchangeable, so drains are compared as pairs of nets.
         channels = {frozenset(device["channel"]) for device in active}
         return len(gates) >= 2 or len(channels) >= 2
 
@@ -262,7 +263,7 @@ def check(path, name, list_rows):
         raise CheckError("%s: no transistor (poly over diffusion)" % cell.name)
     check_rows(rows, layers)
 
-    # top to bottom, then left to right
+    # reading order
     rows.sort(key=lambda row: (-row.island.bbox().bottom, row.island.bbox().left))
     lines = []
     if list_rows:

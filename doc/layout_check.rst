@@ -19,8 +19,10 @@ every row before the result, with its type, position, device count, whether it i
 its gates from left to right (``d`` for a dummy and a letter for each gate net, lettered in
 order of first appearance over the cell).
 
-``make check-layout`` runs the check on the GDS of every test cell in ``cells/test_cells.tcl``
-and fails if any of them fails. ``make test`` runs it after the unit tests and before sign-off.
+``make check-layout`` builds the transistor test cells of ``cells/test_cells.tcl`` and runs the
+check on the GDS of each, and it fails if any of them fails. The capacitor cells (``mim_cap_*``)
+are left out, because they hold no transistor and the check would refuse them. ``make test``
+runs it after the unit tests and before sign-off.
 
 =========== =================================================================================
 exit status meaning
@@ -148,29 +150,30 @@ Tests
 
 ``tests/layout_check.test`` draws small cells with Magic from the scripts in ``tests/cases/``,
 which paint with the primitive library and then damage the result with Magic's ``erase`` and
-``paint``. Each script takes its cell name, output file and variant from environment variables
-and writes into build/tests/layout_check/. The cases are the smallest input pair as drawn (it
-must pass), the pair with one ring side erased, with a 5 nm cut in the tap of one ring side (each side
-in turn) and with the tap of one ring corner erased (each corner in turn), the pair without one dummy (each end of each row, and two of them turned
-to run upward), single rows of one device, of two gates and of one gate with two drains, rows
-in rings of both types, a ring beside its row, an n-well over half a row, a gate that stops
-inside its diffusion and a ring with no transistor. Missing, empty, text and truncated files,
-an unknown cell name, two top cells, wrong arguments and a Python without KLayout must fail.
-The test then runs ``make layouts`` and requires every test cell to pass.
+``paint``. Each script takes its cell name, output file and variant from environment variables,
+names the variable that is missing or wrong, and writes into build/tests/layout_check/.
 
-For ``cc_pair_w4_l1_f8`` the rows are counted by hand. Eight fingers give the rows
-``dAABBBBAAd`` and ``dBBAAAABBd``, ten transistors each on one diffusion with two gate nets, so
-the cell has two rows and both are matched. The diffusion starts 0.145 um left of the first
-contact column (half the 0.17 um contact and its 0.06 um enclosure), and the lower row lies
-0.55 um of channel and 4 um of width below the upper one. The test requires exactly these rows
-at (-0.145, 0) um and (-0.145, -4.55) um and the result ``pass (2 rows, 2 matched)``.
+The cases are the smallest input pair as drawn (it must pass), the pair with one ring side
+erased, with a 5 nm cut in the tap of one ring side (each side in turn) and with the tap of one
+ring corner erased (each corner in turn), the pair without one dummy (each end of each row, and
+two of them turned to run upward), single rows of one device, of two gates and of one gate with
+two drains, rows in rings of both types, a ring beside its row, an n-well over half a row, a
+gate that stops inside its diffusion and a ring with no transistor. Missing, empty, text and
+truncated files, an unknown cell name, two top cells, wrong arguments and a Python without
+KLayout must fail. The test then runs ``make layouts`` and requires every transistor test cell
+to pass and every capacitor cell to be refused with status 2 for having no transistor.
+
+The rows of ``cc_pair_w4_l1_f8`` are also compared with the expected ones. Eight fingers give
+the rows ``dAABBBBAAd`` and ``dBBAAAABBd``, ten transistors each on one diffusion with two gate
+nets, so the cell has two rows and both are matched. The diffusion starts 0.145 um left of the
+first contact column (half the 0.17 um contact and its 0.06 um enclosure), and the lower row
+lies 0.55 um of channel and 4 um of width below the upper one. The test requires exactly these
+rows at (-0.145, 0) um and (-0.145, -4.55) um and the result ``pass (2 rows, 2 matched)``.
 
 Limitations
 -----------
 
-A cell with no transistor fails, so a test cell that holds only a capacitor cannot be passed to
-``make check-layout``. The tap is not part of the connectivity, so a dummy that reaches its net
-only through the substrate or well is not recognised as one. Rows are found by diffusion
-islands, so two rows that share one diffusion are one row, and a row that is split into
-islands is several rows. The ring must enclose the diffusion only; poly and metal may leave the
-hole.
+The tap is not part of the connectivity, so a dummy that reaches its net only through the
+substrate or well is not recognised as one. Rows are found by diffusion islands, so two rows
+that share one diffusion are one row, and a row that is split into islands is several rows.
+The ring must enclose the diffusion only, and poly and metal may leave the hole.

@@ -30,8 +30,10 @@ x, y        any number
 =========== ========================================================================
 
 These limits hold for the transistor primitives. ``mim_cap`` has its own limits on w and l.
-A missing required option, an unknown option, an option given without a value, or a number
-that is not finite (``NaN``, ``Inf``) is an error as well.
+A missing required option, an unknown option, an option given without a value, a value with
+no option name in front of it, or a number that is not finite (``NaN``, ``Inf``) is an error as
+well, and the message names the option or value at fault (for example
+``filpair::cc_pair: option -fingers has no value``).
 
 filpair::fet_row
 ----------------
@@ -44,17 +46,20 @@ option      default    meaning
 type        required   ``n`` (ndiff in the substrate) or ``p`` (pdiff, n-well drawn by
                        the caller)
 w, l        required   finger width and length
-pattern     required   finger order, one character a gate: a capital letter names a device,
-                       ``d`` is a dummy. Dummies stand only at the ends, for example
+pattern     required   finger order with one character a gate. A capital letter names a
+                       device and ``d`` is a dummy. Dummies stand only at the ends, as in
                        ``dAABBBBAAd``
 x, y        0          lower-left corner of the first contact column's diffusion row
-gates       top        side to which the gates are taken out; ``bottom`` mirrors the row
+gates       top        side to which the gates are taken out (``bottom`` mirrors the row)
+gate_nets   empty      pairs of a letter and a gate bus name that put several letters on one
+                       gate bus (``{A g B g}``)
+even        1          ``0`` allows one device with any finger count and no dummies
 =========== ========== ==================================================================
 
-Every run of equal letters must have an even length. The diffusions then alternate between
-the common source and the drains so that every run starts and ends on the source, and the
-outer diffusions of a dummy are also on the source. A dummy has its gate on the source net too,
-so it has gate, source and drain on one net and LVS drops it.
+Every run of equal letters must have an even length unless ``even`` is 0. The diffusions then
+alternate between the common source and the drains so that every run starts and ends on the
+source, and the outer diffusions of a dummy are also on the source. A dummy has its gate on the
+source net too, so it has gate, source and drain on one net and LVS drops it.
 
 The row is drawn with a contact column on every diffusion (licon, li, mcon and a 0.26 um metal-1
 strip). The contacted pitch is L + 0.28 um. On the source side, opposite the gates, a
@@ -170,7 +175,7 @@ filpair::tail_mirror
 
 The NMOS 1:N tail mirror in one row: the reference MB (two fingers, B) in the middle, N tail
 fingers (T) on each side, dummies at both ends, inside a p+ ring. The row reads
-``dTTTTTTTTTTBBTTTTTTTTTTd`` for the plan's ratio of 10.
+``dTTTTTTTTTTBBTTTTTTTTTTd`` for a ratio of 10.
 
 =========== ========== ==================================================================
 option      default    meaning
@@ -276,8 +281,8 @@ Test cells
 
 The test cells are listed in ``cells/test_cells.tcl``. ``cells/build_cell.tcl`` draws one
 into build/gds, and ``cells/schematics.tcl`` writes its SPICE schematic into cells/ from the
-same parameters. A transistor cell has one instance a finger and no shorted dummies. A capacitor has one
-instance with the top plate first and the drawn w and l.
+same parameters. A transistor cell has one instance a finger and no shorted dummies. A
+capacitor has one instance with the top plate first and the drawn w and l.
 
 ========================== ====== ====== ================ ===============
 cell                       W (um) L (um) size             area (um2)
@@ -297,7 +302,7 @@ switch_bank_w1_l1_b2       1      1      2 bits, wn 0.5,  140.4
                                          wp 1
 ========================== ====== ====== ================ ===============
 
-"2 d" is two dummies at each end of each row; every other matched cell has one.
+"2 d" means two dummies at each end of each row, and every other matched cell has one.
 
 ================= ====== ====== ===============
 cell              W (um) L (um) area (um2)

@@ -1,4 +1,7 @@
-# run by tests/all.tcl inside magic -dnull -noconsole
+if {[info commands extract] eq ""} {
+    puts stderr "centroid.magic.tcl: run it in magic -dnull -noconsole with the sky130A rc file"
+    exit 1
+}
 set argv {}
 package require tcltest
 namespace import ::tcltest::*
@@ -12,7 +15,7 @@ set work [file join $root build tests centroid]
 file mkdir $work
 cd $work
 
-# draw a pair, extract it and return each gate net's finger centroid in um
+# gate net centroids in um
 proc centroids {cell parameters} {
     cellname rename (UNNAMED) $cell
     load $cell
@@ -22,15 +25,16 @@ proc centroids {cell parameters} {
     }
     select top cell
     extract all
-    set f [open $cell.ext]
-    set lines [split [read $f] \n]
-    close $f
+    set channel [open $cell.ext]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Fields 3 to 6 of a device line are its corners, followed by l=, w=, the substrate and the gate.
     set sums {}
     foreach line $lines {
         if {![string match "device msubckt sky130_fd_pr__nfet_01v8 *" $line]} {
             continue
         }
-        # device TYPE MODEL llx lly urx ury l=.. w=.. "substrate" "gate" ...
         set fields [regexp -all -inline {"[^"]*"|\S+} $line]
         lassign [lrange $fields 3 6] x0 y0
         set length [string range [lindex $fields 7] 2 end]
@@ -38,27 +42,27 @@ proc centroids {cell parameters} {
         set gate [string trim [lindex $fields 10] \"]
         dict lappend sums $gate [list [expr {$x0 + $length / 2.0}] [expr {$y0 + $width / 2.0}]]
     }
+
     set result {}
     foreach gate [lsort [dict keys $sums]] {
         set points [dict get $sums $gate]
-        set sx 0.0
-        set sy 0.0
+        set sum_x 0.0
+        set sum_y 0.0
         foreach point $points {
-            lassign $point px py
-            set sx [expr {$sx + $px}]
-            set sy [expr {$sy + $py}]
+            lassign $point x y
+            set sum_x [expr {$sum_x + $x}]
+            set sum_y [expr {$sum_y + $y}]
         }
-        set n [llength $points]
-        dict set result $gate [list $n [filpair::um [expr {round($sx / $n)}]] [filpair::um [expr {round($sy / $n)}]]]
+        set count [llength $points]
+        dict set result $gate [list $count [filpair::um [expr {round($sum_x / $count)}]] [filpair::um [expr {round($sum_y / $count)}]]]
     }
     return $result
 }
 
-# the plan's pair: pitch 1 + 0.28 um, A on gates 1 2 7 8 and B on 3 to 6 of the upper row,
-# so both average gate 4.5: x = 4.5 * 1.28 + 0.14 + 1 / 2 = 6.4 um. The rows' centres lie
-# at 4 / 2 = 2 um and -0.55 - 4 / 2 = -2.55 um, so both devices sit at y = -0.275 um.
-# The dummies (gate on s) are extracted as well and sit at the same centre by symmetry.
-test centroid-plan {plan's pair against the hand calculation} -body {
+# At a pitch of 1.28 um, A holds gates 1, 2, 7 and 8 of the upper row and B gates 3 to 6, so
+# both average gate 4.5 and sit at x = 4.5 * 1.28 + 0.14 + 0.5 = 6.4 um. The rows are centred
+# at y = 2 um and -2.55 um, which puts both devices and the dummies at y = -0.275 um.
+test centroid-eight {eight-finger pair against the hand calculation} -body {
     centroids cc_w4 {-w 4 -l 1 -fingers 8}
 } -result {ga {8 6.4 -0.275} gb {8 6.4 -0.275} s {4 6.4 -0.275}}
 

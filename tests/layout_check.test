@@ -11,7 +11,7 @@ set work [file join $root build tests layout_check]
 file delete -force $work
 file mkdir $work
 
-# draw tests/cases/SCRIPT.tcl as cell NAME with the given environment, and return its GDS
+# draw a case into GDS
 proc draw {script name args} {
     global root magicrc work
     set gds [file join $work $name.gds]
@@ -26,7 +26,7 @@ proc draw {script name args} {
     return $gds
 }
 
-# exit status of the check, then its output lines
+# check status and output lines
 proc check {args} {
     global python checker
     if {[catch {exec $python $checker {*}$args 2>@1} output options]} {
@@ -34,7 +34,7 @@ proc check {args} {
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return [list error $output]
         }
-        # exec adds its own line on a non-zero exit
+        # Tcl's exec appends a line of its own on a non-zero exit.
         regsub {\nchild process exited abnormally$} $output {} output
         return [list [lindex $code 2] {*}[split $output \n]]
     }
@@ -47,7 +47,7 @@ proc write_file {path text} {
     close $f
 }
 
-# the smallest pair: upper row dAABBd at y 0, lower row dBBAAd at y -(0.55 + 0.42)
+# The smallest pair's lower row lies 0.55 um of channel and 0.42 um of width below the upper one.
 set upper "NMOS row at (-0.145, 0) um, 6 devices"
 set lower "NMOS row at (-0.145, -0.97) um, 6 devices"
 
@@ -89,7 +89,7 @@ foreach row {upper lower} {
     }
 }
 
-# turned clockwise, the left end of a row is at its top
+# left end turned to top
 foreach end {left right} turned {top bottom} {
     test dummy-turned-$end "the upper row without its $end dummy, turned to run upward" -body {
         set result [check [draw layout_dummy_removed dummy_turned_$end ROW=upper END=$end TURN=90]]
@@ -182,18 +182,18 @@ test usage-extra {three arguments} -body {
     check $clean pair_clean more
 } -result {2 {layout check: usage: layout_check.py [--rows] GDS [CELL]}}
 test no-klayout {a python without the klayout module} -body {
-    # -S keeps the site packages, where the module lives, off the path
+    # Python's -S leaves out the site packages, where the klayout module is installed.
     set result [catch {exec $python -S $checker $clean 2>@1} output options]
     list $result [lindex [dict get $options -errorcode] 2] [string match "layout check: the klayout module cannot be loaded*" $output]
 } -result {1 2 1}
 
-# the test cells as make builds them
+# test cells from make
 set built [catch {exec make -C $root layouts 2>@1} message]
 test cells-built {make layouts builds every test cell} -body {
     list $built [lmap cell [dict keys $test_cells] {file exists [file join $root build gds $cell.gds]}]
 } -result [list 0 [lrepeat [dict size $test_cells] 1]]
 
-# capacitor cells hold no transistor, which the check refuses, so they are checked for that
+# capacitor cells are refused
 foreach cell [dict keys $test_cells] {
     if {[lindex [dict get $test_cells $cell] 0] eq "mim_cap"} {
         test cell-$cell "capacitor cell $cell is refused for having no transistor" -body {
@@ -208,10 +208,10 @@ foreach cell [dict keys $test_cells] {
     } -result {0 2 1}
 }
 
-# by hand: eight fingers give rows dAABBBBAAd and dBBAAAABBd of ten gates each, two gate nets
-# in each, so two matched rows. The diffusion starts 0.085 + 0.06 um left of the first contact
-# column, and the lower row lies 0.55 um channel and 4 um width below the upper one.
-test hand-cc_pair_w4_l1_f8 {rows of the plan's pair against the hand count} -body {
+# Eight fingers give the rows dAABBBBAAd and dBBAAAABBd, each with ten gates and two gate nets.
+# The diffusion starts 0.085 + 0.06 um left of the first contact column, and the lower row lies
+# 0.55 um of channel and 4 um of width below the upper one.
+test hand-cc_pair_w4_l1_f8 {rows of the eight-finger pair against the hand count} -body {
     check --rows [file join $root build gds cc_pair_w4_l1_f8.gds]
 } -result [list 0 \
     "layout check: cc_pair_w4_l1_f8: NMOS row at (-0.145, 0) um, 10 devices, matched, gates dAABBBBAAd" \

@@ -6,7 +6,7 @@ source [file join $root tests stub_magic.tcl]
 lappend auto_path [file join $root lib]
 package require filpair
 
-# a call that must fail, naming the parameter, and paint nothing
+# call helpers
 proc refused {call pattern} {
     stub::reset
     set failed [catch {uplevel 1 $call} message]
@@ -31,7 +31,7 @@ proc accepted {call} {
     return [expr {[stub::painted] > 0 ? "drawn" : "nothing drawn"}]
 }
 
-# layer and box of every paint call, in grid units
+# painted layers and boxes
 proc shapes {} {
     set result {}
     set last {}
@@ -69,7 +69,7 @@ test mim_cap-l-negative {negative L} -body {
     refused {filpair::mim_cap {*}[dict replace $cap -l -2]} {*parameter l must be at least 1 um*}
 } -result refused
 
-# side ratio, the longer side either way
+# side ratio both ways
 test mim_cap-l-ratio-inside {L at 20 times W} -body {
     accepted {filpair::mim_cap -w 1 -l 20}
 } -result drawn
@@ -121,8 +121,8 @@ test mim_cap-x-text {x not a number} -body {
 test mim_cap-unknown {an option the procedure does not have} -body {
     refused {filpair::mim_cap {*}$cap -fingers 2} {*unknown option -fingers*}
 } -result refused
-test mim_cap-odd-options {a value without its option} -body {
-    refused {filpair::mim_cap {*}$cap -x} {*-name value pairs*}
+test mim_cap-odd-options {the last option without its value} -body {
+    refused {filpair::mim_cap {*}$cap -x} {filpair::mim_cap: option -x has no value}
 } -result refused
 
 # drawn geometry

@@ -6,6 +6,7 @@ source [file join $root tests stub_magic.tcl]
 lappend auto_path [file join $root lib]
 package require filpair
 
+# call helpers
 proc refused {call pattern} {
     stub::reset
     set failed [catch {uplevel 1 $call} message]
@@ -99,7 +100,7 @@ test tail-pattern {reference in the middle of the tail fingers} -body {
 } -result dTTTTBBTTTTd
 
 # switch bank
-test bank-defaults {the plan's bank from the defaults} -body {
+test bank-defaults {the default bank} -body {
     accepted {filpair::switch_bank}
 } -result drawn
 test bank-w-past {switch W one grid step under} -body {

@@ -6,7 +6,7 @@ source [file join $root tests stub_magic.tcl]
 lappend auto_path [file join $root lib]
 package require filpair
 
-# a call that must fail, naming the parameter, and paint nothing
+# call helpers
 proc refused {call pattern} {
     stub::reset
     set failed [catch {uplevel 1 $call} message]
@@ -75,9 +75,24 @@ test cc_pair-dummies-zero {a row with no dummy} -body {
 test cc_pair-unknown {an option the procedure does not have} -body {
     refused {filpair::cc_pair {*}$pair -width 4} {*unknown option -width*}
 } -result refused
-test cc_pair-odd-options {a value without its option} -body {
-    refused {filpair::cc_pair {*}$pair -dummies} {*-name value pairs*}
+test cc_pair-odd-options {the last option without its value} -body {
+    refused {filpair::cc_pair {*}$pair -dummies} {filpair::cc_pair: option -dummies has no value}
 } -result refused
+test cc_pair-fingers-no-value {fingers given last without its value} -body {
+    refused {filpair::cc_pair -w 4 -l 1 -fingers} {filpair::cc_pair: option -fingers has no value}
+} -result refused
+test cc_pair-l-no-value {an option followed by another option} -body {
+    refused {filpair::cc_pair -w 4 -l -fingers 8} {filpair::cc_pair: option -l has no value}
+} -result refused
+test cc_pair-lone-value {a value without an option name in front of it} -body {
+    refused {filpair::cc_pair {*}$pair 2} {filpair::cc_pair: value "2" has no option name in front of it}
+} -result refused
+test cc_pair-stray-value {a second value after an option's own} -body {
+    refused {filpair::cc_pair -w 4 1 -l 1 -fingers 8} {filpair::cc_pair: value "1" has no option name in front of it}
+} -result refused
+test cc_pair-negative-values {negative x and y are values, not options} -body {
+    accepted {filpair::cc_pair {*}$pair -x -5 -y -2.5}
+} -result drawn
 
 test check-fingers-two {the shared finger check takes two} -body {
     filpair::require_count test fingers 2 1
@@ -134,12 +149,15 @@ test guard_ring-box-inverted {box with its corners swapped} -body {
 test guard_ring-type {ring type missing} -body {
     refused {filpair::guard_ring -box {0 0 5 5}} {*parameter type is missing*}
 } -result refused
+test guard_ring-type-no-value {ring type given without its value} -body {
+    refused {filpair::guard_ring -box {0 0 5 5} -type} {filpair::guard_ring: option -type has no value}
+} -result refused
 test guard_ring-net {the ring's net follows its type} -body {
     stub::reset
     list [dict get [filpair::guard_ring {*}$ring] net] [dict get [filpair::guard_ring -box {0 0 5 5} -type n] net]
 } -result {vss vdd}
 
-test rows-eight {rows of the plan's pair} -body {
+test rows-eight {rows of the eight-finger pair} -body {
     filpair::cc_pair_rows 8 1
 } -result {dAABBBBAAd dBBAAAABBd}
 test rows-four {rows of the smallest pair} -body {
@@ -147,7 +165,7 @@ test rows-four {rows of the smallest pair} -body {
 } -result {ddAABBdd ddBBAAdd}
 
 test grid-units {um to grid and back} -body {
-    list [filpair::u 0.42] [filpair::um 84] [filpair::u 1.005] [filpair::um -29]
+    list [filpair::grid_units 0.42] [filpair::um 84] [filpair::grid_units 1.005] [filpair::um -29]
 } -result {84 0.42 201 -0.145}
 
 cleanupTests

@@ -1,8 +1,8 @@
-# stand-ins for Magic's box, paint, label and port, recording every call, so that
-# the library's checks run in tclsh and a test can see whether anything was drawn
 namespace eval stub {
     variable calls {}
 }
+
+# Magic commands, recorded
 proc box {args} { lappend stub::calls [list box {*}$args] }
 proc paint {args} { lappend stub::calls [list paint {*}$args] }
 proc label {args} { lappend stub::calls [list label {*}$args] }

@@ -1,5 +1,3 @@
-# two-row common-centroid differential pair with dummies, inside a p+ ring
-
 namespace eval filpair {}
 
 proc filpair::cc_pair_defaults {} {
@@ -9,12 +7,12 @@ proc filpair::cc_pair_defaults {} {
 proc filpair::cc_pair_check {who arglist} {
     set p [options $who [cc_pair_defaults] $arglist]
     matched_check $who $p p
-    # each row holds half the fingers of each device in runs of even length
+    # Each row holds half of each device in runs of even length, which takes a multiple of 4.
     require_count $who fingers [dict get $p fingers] 1 4
     return $p
 }
 
-# finger order of the upper row; the lower row swaps A and B
+# finger order of both rows
 proc filpair::cc_pair_rows {fingers dummies} {
     set half [expr {$fingers / 2}]
     if {$half % 4 == 0} {
@@ -36,7 +34,7 @@ proc filpair::cc_pair {args} {
     set result [dict create w $w l $l fingers $fingers dummies $dummies rows [list $upper $lower]]
     lassign [two_rows n $w $l $upper $lower $x $y {}] top bottom
 
-    # gate straps on metal 1 and drain straps on metal 3: A on the left, B on the right
+    # gate and drain straps
     set straps {}
     foreach letter {A B} side {left right} {
         set cx [strap_x $top $side]
@@ -45,10 +43,11 @@ proc filpair::cc_pair {args} {
         dict set straps $letter [list $gate $drain]
     }
 
+    # guard ring
     set inside [union [list \
         [rect_units [dict get $top bbox]] [rect_units [dict get $bottom bbox]] \
         {*}[dict get $straps A] {*}[dict get $straps B]]]
-    set ring [guard_ring -box [rect_um [grow $inside [u $ring_gap]]] -type p -width $ring_width]
+    set ring [guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type p -width $ring_width]
 
     set pins [dict create \
         ga [list m1 [rect_um [lindex [dict get $straps A] 0]]] \

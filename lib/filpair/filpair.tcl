@@ -2,7 +2,7 @@ package provide filpair 0.1
 
 namespace eval filpair {
     variable here [file dirname [file normalize [info script]]]
-    # placement of the primitive being drawn: origin and vertical sense
+    # current origin and y sense
     variable place {0 0 1}
 }
 

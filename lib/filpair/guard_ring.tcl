@@ -1,5 +1,3 @@
-# closed substrate or well tap ring around a box
-
 namespace eval filpair {}
 
 proc filpair::guard_ring_defaults {} {
@@ -32,19 +30,20 @@ proc filpair::guard_ring {args} {
     set p [guard_ring_check $who $args]
     dict with p {}
     lassign [rect_units $box] x0 y0 x1 y1
-    set t [u $width]
-    set X0 [expr {$x0 - $t}]
-    set Y0 [expr {$y0 - $t}]
-    set X1 [expr {$x1 + $t}]
-    set Y1 [expr {$y1 + $t}]
+    set thickness [grid_units $width]
+    set X0 [expr {$x0 - $thickness}]
+    set Y0 [expr {$y0 - $thickness}]
+    set X1 [expr {$x1 + $thickness}]
+    set Y1 [expr {$y1 + $thickness}]
     set sides [list \
         [list $X0 $Y0 $X1 $y0] [list $X0 $y1 $X1 $Y1] \
         [list $X0 $y0 $x0 $y1] [list $x1 $y0 $X1 $y1]]
 
+    # tap, li and metal 1
     set tap [expr {$type eq "p" ? "psd" : "nsd"}]
     set contact [expr {$type eq "p" ? "psc" : "nsc"}]
     if {$type eq "n"} {
-        paint_rect nwell [grow [list $X0 $Y0 $X1 $Y1] [r difftap.10]]
+        paint_rect nwell [grow [list $X0 $Y0 $X1 $Y1] [rule_units difftap.10]]
     }
     foreach side $sides {
         paint_rect $tap $side
@@ -52,10 +51,10 @@ proc filpair::guard_ring {args} {
         paint_rect m1 $side
     }
 
-    # contacts stop short of the corners so that each strip is a plain row of cuts
-    set half [expr {[r licon.1] / 2}]
-    set mid [expr {$t / 2}]
-    set clear [expr {max([r ct.2], [r licon.2])}]
+    # cuts clear of the corners
+    set half [expr {[rule_units licon.1] / 2}]
+    set mid [expr {$thickness / 2}]
+    set clear [expr {max([rule_units ct.2], [rule_units licon.2])}]
     set cuts [list \
         [list $x0 [expr {$Y0 + $mid - $half}] $x1 [expr {$Y0 + $mid + $half}]] \
         [list $x0 [expr {$y1 + $mid - $half}] $x1 [expr {$y1 + $mid + $half}]] \

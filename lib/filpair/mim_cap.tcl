@@ -1,5 +1,3 @@
-# metal3 to metal4 MIM capacitor, sky130_fd_pr__cap_mim_m3_1
-
 namespace eval filpair {}
 
 proc filpair::mim_cap_defaults {} {
@@ -15,10 +13,10 @@ proc filpair::mim_cap_check {who arglist} {
     require_number $who x $x -1e6
     require_number $who y $y -1e6
 
-    # side ratio, compared on the grid the plate is drawn on
+    # side ratio on the grid
     set ratio $rule(capm.6)
-    set W [u $w]
-    set L [u $l]
+    set W [grid_units $w]
+    set L [grid_units $l]
     if {$L > $ratio * $W} {
         error "$who: parameter l must be at most $ratio times w (capm.6), got l $l and w $w"
     }
@@ -32,17 +30,17 @@ proc filpair::mim_cap {args} {
     set who filpair::mim_cap
     set p [mim_cap_check $who $args]
     dict with p {}
-    set W [u $w]
-    set L [u $l]
+    set W [grid_units $w]
+    set L [grid_units $l]
     set result [dict create w [um $W] l [um $L]]
 
-    placed [u $x] [u $y] 0 {
+    placed [grid_units $x] [grid_units $y] 0 {
         set plate [list 0 0 $W $L]
-        set bottom [grow $plate [r capm.3]]
-        # Magic's mimcc is the via3 cut array grown by via3.4, so it is inset by
-        # capm.4 less via3.4, and Magic places the cuts inside it
-        set contact [grow $plate [expr {[r via3.4] - [r capm.4]}]]
-        set top [grow $contact [expr {[r m4.3] - [r via3.4]}]]
+        set bottom [grow $plate [rule_units capm.3]]
+        # Magic grows its via3 cuts by via3.4 to form mimcc, so the contact is drawn inset by
+        # capm.4 less via3.4 to keep every cut capm.4 inside the plate.
+        set contact [grow $plate [expr {[rule_units via3.4] - [rule_units capm.4]}]]
+        set top [grow $contact [expr {[rule_units m4.3] - [rule_units via3.4]}]]
 
         paint_rect m3 $bottom
         paint_rect mimcap $plate

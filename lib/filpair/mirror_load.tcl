@@ -1,5 +1,3 @@
-# PMOS mirror load: diode M3 (A) and output M4 (B) with one gate, in an n-well with its n+ ring
-
 namespace eval filpair {}
 
 proc filpair::mirror_load_defaults {} {
@@ -21,7 +19,7 @@ proc filpair::mirror_load {args} {
     set result [dict create w $w l $l fingers $fingers dummies $dummies rows [list $upper $lower]]
     lassign [two_rows p $w $l $upper $lower $x $y {A g B g}] top bottom
 
-    # the diode: gate strap on metal 1 meets the diode's drain bus under the metal-3 strap
+    # diode and output straps
     set rows [list $top $bottom]
     set cx [strap_x $top left]
     set gate [m1_strap $cx [lmap row $rows {rect_units [dict get $row gate_li g]}] \
@@ -29,9 +27,10 @@ proc filpair::mirror_load {args} {
     set diode [m3_strap $cx [lmap row $rows {rect_units [dict get $row drain_m2 A]}]]
     set output [m3_strap [strap_x $top right] [lmap row $rows {rect_units [dict get $row drain_m2 B]}]]
 
+    # n+ ring and vdd tie
     set inside [union [list [rect_units [dict get $top bbox]] [rect_units [dict get $bottom bbox]] \
         $gate $diode $output]]
-    set ring [guard_ring -box [rect_um [grow $inside [u $ring_gap]]] -type n -width $ring_width]
+    set ring [guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type n -width $ring_width]
     tie_to_ring [rect_units [dict get $top source_m1]] [dict get $ring bbox] $ring_width right
 
     dict set result pins [dict create \

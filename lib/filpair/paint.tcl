@@ -1,8 +1,6 @@
-# painting in grid units through the current placement
-
 namespace eval filpair {}
 
-# run body with the origin moved to (x, y) and, with flip 1, the y axis turned over
+# moved and flipped frame
 proc filpair::placed {x y flip body} {
     variable place
     set saved $place
@@ -15,7 +13,7 @@ proc filpair::placed {x y flip body} {
     }
 }
 
-# a rectangle in local grid units as it lands in the cell
+# local rectangle to cell
 proc filpair::to_cell {rect} {
     variable place
     lassign $place ox oy sense
@@ -35,7 +33,7 @@ proc filpair::paint_rect {layer rect} {
     paint $layer
 }
 
-# a port label on a rectangle given in um, in cell coordinates
+# Unlike paint_rect, pin takes its rectangle in um and in cell coordinates.
 proc filpair::pin {name layer rect} {
     lassign [rect_units $rect] x0 y0 x1 y1
     box values $x0 $y0 $x1 $y1
@@ -43,7 +41,7 @@ proc filpair::pin {name layer rect} {
     port make
 }
 
-# rectangle helpers on grid units
+# rectangle helpers
 proc filpair::grow {rect dx {dy ""}} {
     if {$dy eq ""} {
         set dy $dx
@@ -70,12 +68,10 @@ proc filpair::rect_um {rect} {
 }
 
 proc filpair::rect_units {rect} {
-    return [lmap value $rect {u $value}]
+    return [lmap value $rect {grid_units $value}]
 }
 
-# Magic draws a via as its cut grown by the lower metal's enclosure
-
-# a contact cut of the given rule size centred on (cx, cy)
+# cut centred on a point
 proc filpair::square {cx cy size} {
     set half [expr {$size / 2}]
     return [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx - $half + $size}] [expr {$cy - $half + $size}]]

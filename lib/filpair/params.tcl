@@ -1,20 +1,26 @@
-# option parsing and parameter checks shared by every primitive
-
 namespace eval filpair {}
 
-# read "-name value" pairs against a dict of defaults; a default of ? marks a required option
+# A default of ? marks a required option. A value that is itself one of the option names
+# stands for a value left out, as in "-fingers -dummies 2".
 proc filpair::options {who defaults arglist} {
-    if {[llength $arglist] % 2} {
-        error "$who: options must come in -name value pairs"
-    }
     set given {}
-    foreach {key value} $arglist {
+    set count [llength $arglist]
+    for {set i 0} {$i < $count} {incr i 2} {
+        set key [lindex $arglist $i]
+        if {![string match -* $key] || [string is double -strict $key]} {
+            error "$who: value \"$key\" has no option name in front of it"
+        }
         set name [string trimleft $key -]
-        if {![string match -* $key] || ![dict exists $defaults $name]} {
+        if {![dict exists $defaults $name]} {
             error "$who: unknown option $key"
+        }
+        set value [lindex $arglist $i+1]
+        if {$i + 1 == $count || ([string match -* $value] && [dict exists $defaults [string trimleft $value -]])} {
+            error "$who: option $key has no value"
         }
         dict set given $name $value
     }
+
     set result {}
     dict for {name value} $defaults {
         if {[dict exists $given $name]} {
@@ -72,8 +78,8 @@ proc filpair::require_length {who value} {
     require_number $who l $value $device_min(l)
 }
 
-# um to grid units, and back
-proc filpair::u {value} {
+# grid conversions
+proc filpair::grid_units {value} {
     variable grid
     return [expr {int(round($value / $grid))}]
 }
@@ -88,8 +94,7 @@ proc filpair::um {units} {
     return $text
 }
 
-# a rule value in grid units
-proc filpair::r {name} {
+proc filpair::rule_units {name} {
     variable rule
-    return [u $rule($name)]
+    return [grid_units $rule($name)]
 }

@@ -1,7 +1,7 @@
-# sky130 rule values in um, keyed by their name in the design-rule manual
-
 namespace eval filpair {
     variable grid 0.005
+
+    # design rules in um
     variable rule
     array set rule {
         difftap.1   0.15
@@ -59,10 +59,10 @@ namespace eval filpair {
         nwell.1     0.84
         nwell.2a    1.27
     }
-    # a ratio of the longer capm side to the shorter, not a length
+    # a ratio, not a length
     set rule(capm.6) 20
 
-    # smallest device the kit's nfet_01v8 and pfet_01v8 models bin
+    # smallest binned device
     variable device_min
     array set device_min {w 0.42 l 0.15}
 }

@@ -1,5 +1,3 @@
-# binary-weighted NMOS shunt switches between a and b, each bit driven through its own inverter
-
 namespace eval filpair {}
 
 proc filpair::switch_bank_defaults {} {
@@ -26,163 +24,164 @@ proc filpair::switch_bank_check {who arglist} {
     return $p
 }
 
-# via1 and via2 stacked on one metal-2 pad, centred on (cx, cy)
+# stacked via1 and via2
 proc filpair::via_stack {cx cy} {
-    set via1 [square $cx $cy [r via.1a]]
-    set via2 [square $cx $cy [r via2.1a]]
-    set pad [union [list [grow $via1 [r via.5a] [r m2.4]] [grow $via2 [r via2.4a] [r via2.4]] \
-        [grow $via1 [r m2.4] [r via.5a]]]]
+    set via1 [square $cx $cy [rule_units via.1a]]
+    set via2 [square $cx $cy [rule_units via2.1a]]
+    set pad [union [list [grow $via1 [rule_units via.5a] [rule_units m2.4]] [grow $via2 [rule_units via2.4a] [rule_units via2.4]] \
+        [grow $via1 [rule_units m2.4] [rule_units via.5a]]]]
     paint_rect m2 $pad
-    paint_rect via1 [grow $via1 [r via.4a]]
-    paint_rect via2 [grow $via2 [r via2.4]]
-    return [list $pad [grow $via1 [r via.4a] [r via.5a]] [grow $via2 [r m3.4]]]
+    paint_rect via1 [grow $via1 [rule_units via.4a]]
+    paint_rect via2 [grow $via2 [rule_units via2.4]]
+    return [list $pad [grow $via1 [rule_units via.4a] [rule_units via.5a]] [grow $via2 [rule_units m3.4]]]
 }
 
 proc filpair::switch_bank {args} {
     set who filpair::switch_bank
     set p [switch_bank_check $who $args]
     dict with p {}
-    set X [u $x]
-    set Y [u $y]
-    set space [u 0.5]
-    set m1w [expr {[r via.1a] + 2 * [r via.4a]}]
+    set origin_x [grid_units $x]
+    set origin_y [grid_units $y]
+    set space [grid_units 0.5]
+    set m1_width [expr {[rule_units via.1a] + 2 * [rule_units via.4a]}]
     set result [dict create w $w l $l bits $bits wn $wn wp $wp linv $linv]
 
-    # inverter nmos along the bottom, one column a bit to the right of the switches
-    set switch_pitch [expr {[u $l] + 2 * [r licon.11] + [r licon.1]}]
-    set inverter_pitch [expr {[u $linv] + 2 * [r licon.11] + [r licon.1]}]
+    # inverter nmos columns
+    set switch_pitch [expr {[grid_units $l] + 2 * [rule_units licon.11] + [rule_units licon.1]}]
+    set inverter_pitch [expr {[grid_units $linv] + 2 * [rule_units licon.11] + [rule_units licon.1]}]
     set longest [expr {(1 << ($bits - 1)) * $switch_pitch}]
-    set column_pitch [expr {$inverter_pitch + [u 1.6]}]
-    set first_column [expr {$X + $longest + [u 2.0]}]
+    set column_pitch [expr {$inverter_pitch + [grid_units 1.6]}]
+    set first_column [expr {$origin_x + $longest + [grid_units 2.0]}]
     lassign [fet_row_reach n $wn $linv A {} 0] below
-    set ny [expr {$Y + [u $below]}]
+    set nmos_y [expr {$origin_y + [grid_units $below]}]
     set nmos {}
-    set stacks {}
+    set n_stacks {}
     for {set k 0} {$k < $bits} {incr k} {
-        set xk [expr {$first_column + $k * $column_pitch}]
-        set row [fet_row -type n -w $wn -l $linv -pattern A -even 0 -gates top -x [um $xk] -y [um $ny]]
+        set column [expr {$first_column + $k * $column_pitch}]
+        set row [fet_row -type n -w $wn -l $linv -pattern A -even 0 -gates top -x [um $column] -y [um $nmos_y]]
         lappend nmos $row
 
-        # input: gate bus to a via stack above it for the metal-3 input line
-        lassign [rect_units [dict get $row gate_li A]] - g0 - g1
-        set cx [expr {$xk - [dict get [fet_row_geometry n $wn $linv A {} 0] m1half] - [r m1.2] - $m1w / 2}]
-        set gy [expr {($g0 + $g1) / 2}]
+        # gate to input via stack
+        lassign [rect_units [dict get $row gate_li A]] - gate_y0 - gate_y1
+        set cx [expr {$column - [dict get [fet_row_geometry n $wn $linv A {} 0] m1half] - [rule_units m1.2] - $m1_width / 2}]
+        set gate_y [expr {($gate_y0 + $gate_y1) / 2}]
         set strap [m1_strap $cx [list [rect_units [dict get $row gate_li A]]]]
-        lassign [via_stack $cx [expr {$gy + [u 0.6]}]] pad cut1 top
+        lassign [via_stack $cx [expr {$gate_y + [grid_units 0.6]}]] pad cut1 top
         paint_rect m1 [union [list $strap $cut1]]
-        dict set stacks $k [list $cx $pad $top]
+        dict set n_stacks $k [list $cx $pad $top]
     }
     set nmos_top [expr {max([lindex [rect_units [dict get [lindex $nmos 0] bbox]] 3], \
-        [lindex [dict get $stacks 0] 1 3])}]
+        [lindex [dict get $n_stacks 0] 1 3])}]
 
-    # switch rows stacked above, bit 0 lowest, all starting at x
+    # switch rows, bit 0 lowest
     set switches {}
-    set sy $nmos_top
+    set switch_y $nmos_top
     for {set k 0} {$k < $bits} {incr k} {
         set pattern [string repeat A [expr {1 << $k}]]
         lassign [fet_row_reach n $w $l $pattern {} 0] below
-        set sy [expr {$sy + $space + [u $below]}]
-        set row [fet_row -type n -w $w -l $l -pattern $pattern -even 0 -gates top -x $x -y [um $sy]]
+        set switch_y [expr {$switch_y + $space + [grid_units $below]}]
+        set row [fet_row -type n -w $w -l $l -pattern $pattern -even 0 -gates top -x $x -y [um $switch_y]]
         lappend switches $row
-        set sy [lindex [rect_units [dict get $row bbox]] 3]
+        set switch_y [lindex [rect_units [dict get $row bbox]] 3]
     }
 
-    # a on a metal-1 strap and b on a metal-3 strap, both on the left
+    # a and b straps
     set first [lindex $switches 0]
-    set cx_a [strap_x $first left]
+    set a_x [strap_x $first left]
     set ends {}
     foreach row $switches {
         lassign [rect_units [dict get $row source_m1]] x0 y0 x1 y1
-        paint_rect m1 [list [expr {$cx_a - $m1w / 2}] $y0 $x1 $y1]
-        lappend ends [list [expr {$cx_a - $m1w / 2}] $y0 [expr {$cx_a + $m1w / 2}] $y1]
+        paint_rect m1 [list [expr {$a_x - $m1_width / 2}] $y0 $x1 $y1]
+        lappend ends [list [expr {$a_x - $m1_width / 2}] $y0 [expr {$a_x + $m1_width / 2}] $y1]
     }
     set strap_a [union $ends]
     paint_rect m1 $strap_a
-    set strap_b [m3_strap [expr {$cx_a - [u 0.6]}] [lmap row $switches {rect_units [dict get $row drain_m2 A]}]]
+    set strap_b [m3_strap [expr {$a_x - [grid_units 0.6]}] [lmap row $switches {rect_units [dict get $row drain_m2 A]}]]
 
-    # each bit's gate bus to its inverter output line on metal 2
+    # switch gates to inverter outputs
     set outputs {}
     for {set k 0} {$k < $bits} {incr k} {
         set row [lindex $switches $k]
         lassign [rect_units [dict get $row gate_li A]] x0 y0 x1 y1
-        set gy [expr {($y0 + $y1) / 2}]
-        set xm [expr {$x1 + [u 0.365]}]
-        set xv [expr {$xm + [u 0.35]}]
-        paint_rect li [list $x0 $y0 [expr {$xm + [r ct.1] / 2}] $y1]
-        set cut [square $xm $gy [r ct.1]]
+        set gate_y [expr {($y0 + $y1) / 2}]
+        set mcon_x [expr {$x1 + [grid_units 0.365]}]
+        set via_x [expr {$mcon_x + [grid_units 0.35]}]
+        paint_rect li [list $x0 $y0 [expr {$mcon_x + [rule_units ct.1] / 2}] $y1]
+        set cut [square $mcon_x $gate_y [rule_units ct.1]]
         paint_rect mcon $cut
-        set via [square $xv $gy [r via.1a]]
-        paint_rect via1 [grow $via [r via.4a]]
-        paint_rect m1 [union [list [grow $cut [u 0.045] [r m1.5]] [grow $via [r via.4a] [r via.5a]]]]
-        dict set outputs $k [list $via $gy]
+        set via [square $via_x $gate_y [rule_units via.1a]]
+        paint_rect via1 [grow $via [rule_units via.4a]]
+        paint_rect m1 [union [list [grow $cut [grid_units 0.045] [rule_units m1.5]] [grow $via [rule_units via.4a] [rule_units via.5a]]]]
+        dict set outputs $k [list $via $gate_y]
     }
 
+    # p+ ring
     set inside [union [concat \
         [lmap row $switches {rect_units [dict get $row bbox]}] \
         [lmap row $nmos {rect_units [dict get $row bbox]}] \
-        [lmap k [dict keys $stacks] {lindex [dict get $stacks $k] 1}] \
+        [lmap k [dict keys $n_stacks] {lindex [dict get $n_stacks $k] 1}] \
         [list $strap_a $strap_b]]]
     lassign $inside - - right_edge
-    set inside [lreplace $inside 2 2 [expr {$right_edge + [u 0.2]}]]
-    set pring [guard_ring -box [rect_um [grow $inside [u $ring_gap]]] -type p -width $ring_width]
-    lassign [rect_units [dict get $pring bbox]] - - - pring_top
+    set inside [lreplace $inside 2 2 [expr {$right_edge + [grid_units 0.2]}]]
+    set p_ring [guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type p -width $ring_width]
+    lassign [rect_units [dict get $p_ring bbox]] - - - p_ring_top
 
-    # inverter pmos above the p ring, in their own well, gates taken out downward
+    # inverter pmos and n+ ring
     lassign [fet_row_reach p $wp $linv A {} 0] above below
-    set gap_between [expr {[r difftap.11] + [r difftap.10] + [u 0.5]}]
-    set box_bottom [expr {$pring_top + $gap_between + [u $ring_width]}]
-    set py [expr {$box_bottom + [u $ring_gap] + [u 0.8] + [u $below] + [u $wp]}]
+    set gap_between [expr {[rule_units difftap.11] + [rule_units difftap.10] + [grid_units 0.5]}]
+    set box_bottom [expr {$p_ring_top + $gap_between + [grid_units $ring_width]}]
+    set pmos_y [expr {$box_bottom + [grid_units $ring_gap] + [grid_units 0.8] + [grid_units $below] + [grid_units $wp]}]
     set pmos {}
-    set pstacks {}
+    set p_stacks {}
     for {set k 0} {$k < $bits} {incr k} {
-        set xk [expr {$first_column + $k * $column_pitch}]
-        set row [fet_row -type p -w $wp -l $linv -pattern A -even 0 -gates bottom -x [um $xk] -y [um $py]]
+        set column [expr {$first_column + $k * $column_pitch}]
+        set row [fet_row -type p -w $wp -l $linv -pattern A -even 0 -gates bottom -x [um $column] -y [um $pmos_y]]
         lappend pmos $row
-        lassign [rect_units [dict get $row gate_li A]] - g0 - g1
-        set cx [lindex [dict get $stacks $k] 0]
+        lassign [rect_units [dict get $row gate_li A]] - gate_y0 - gate_y1
+        set cx [lindex [dict get $n_stacks $k] 0]
         set strap [m1_strap $cx [list [rect_units [dict get $row gate_li A]]]]
-        lassign [via_stack $cx [expr {($g0 + $g1) / 2 - [u 0.6]}]] pad cut1 top
+        lassign [via_stack $cx [expr {($gate_y0 + $gate_y1) / 2 - [grid_units 0.6]}]] pad cut1 top
         paint_rect m1 [union [list $strap $cut1]]
-        dict set pstacks $k [list $cx $pad $top]
+        dict set p_stacks $k [list $cx $pad $top]
     }
-    set pinside [union [concat [lmap row $pmos {rect_units [dict get $row bbox]}] \
-        [lmap k [dict keys $pstacks] {lindex [dict get $pstacks $k] 1}]]]
-    lassign $pinside px0 py0 px1 py1
-    set nring [guard_ring -box [rect_um [list [expr {$px0 - [u $ring_gap]}] $box_bottom \
-        [expr {$px1 + [u $ring_gap]}] [expr {$py1 + [u $ring_gap]}]]] -type n -width $ring_width]
+    set p_inside [union [concat [lmap row $pmos {rect_units [dict get $row bbox]}] \
+        [lmap k [dict keys $p_stacks] {lindex [dict get $p_stacks $k] 1}]]]
+    lassign $p_inside px0 py0 px1 py1
+    set n_ring [guard_ring -box [rect_um [list [expr {$px0 - [grid_units $ring_gap]}] $box_bottom \
+        [expr {$px1 + [grid_units $ring_gap]}] [expr {$py1 + [grid_units $ring_gap]}]]] -type n -width $ring_width]
 
-    # inputs and outputs on metal 3, rails tied to their rings on metal 1
+    # code lines, outputs and rails
     set pins [dict create]
     for {set k 0} {$k < $bits} {incr k} {
-        set input [union [list [lindex [dict get $stacks $k] 2] [lindex [dict get $pstacks $k] 2]]]
+        set input [union [list [lindex [dict get $n_stacks $k] 2] [lindex [dict get $p_stacks $k] 2]]]
         paint_rect m3 $input
         dict set pins code$k [list m3 [rect_um $input]]
 
-        set nrow [lindex $nmos $k]
-        set prow [lindex $pmos $k]
-        set buses [list [rect_units [dict get $nrow drain_m2 A]] [rect_units [dict get $prow drain_m2 A]]]
-        lassign [lindex $buses 0] - - bx1
-        set cx [expr {$bx1 + [r m2.2] + [u 0.1]}]
-        lassign [dict get $outputs $k] via gy
-        set hy [expr {$gy - [r via2.1a] / 2 - [r via2.4]}]
-        paint_rect m2 [list [expr {[lindex $via 0] - [r via.5a]}] [expr {$gy - [r via.1a] / 2 - [u 0.065]}] \
-            [expr {$cx + [r via2.1a] / 2 + [r via2.4a]}] [expr {$gy + [r via.1a] / 2 + [u 0.065]}]]
-        lappend buses [list [expr {$cx - 1}] $hy [expr {$cx + 1}] [expr {$hy + [r via2.1a] + 2 * [r via2.4]}]]
+        set n_row [lindex $nmos $k]
+        set p_row [lindex $pmos $k]
+        set buses [list [rect_units [dict get $n_row drain_m2 A]] [rect_units [dict get $p_row drain_m2 A]]]
+        lassign [lindex $buses 0] - - bus_x1
+        set cx [expr {$bus_x1 + [rule_units m2.2] + [grid_units 0.1]}]
+        lassign [dict get $outputs $k] via gate_y
+        set hop_y [expr {$gate_y - [rule_units via2.1a] / 2 - [rule_units via2.4]}]
+        paint_rect m2 [list [expr {[lindex $via 0] - [rule_units via.5a]}] [expr {$gate_y - [rule_units via.1a] / 2 - [grid_units 0.065]}] \
+            [expr {$cx + [rule_units via2.1a] / 2 + [rule_units via2.4a]}] [expr {$gate_y + [rule_units via.1a] / 2 + [grid_units 0.065]}]]
+        lappend buses [list [expr {$cx - 1}] $hop_y [expr {$cx + 1}] [expr {$hop_y + [rule_units via2.1a] + 2 * [rule_units via2.4]}]]
         m3_strap $cx $buses
 
-        lassign [rect_units [dict get $nrow source_m1]] x0 y0 x1 y1
-        lassign [rect_units [dict get $pring bbox]] - ring_bottom
-        paint_rect m1 [list $x0 [expr {$ring_bottom + [u $ring_width] / 2}] $x1 $y1]
-        lassign [rect_units [dict get $prow source_m1]] x0 y0 x1 y1
-        lassign [rect_units [dict get $nring bbox]] - - - ring_top
-        paint_rect m1 [list $x0 $y0 $x1 [expr {$ring_top - [u $ring_width] / 2}]]
+        lassign [rect_units [dict get $n_row source_m1]] x0 y0 x1 y1
+        lassign [rect_units [dict get $p_ring bbox]] - ring_bottom
+        paint_rect m1 [list $x0 [expr {$ring_bottom + [grid_units $ring_width] / 2}] $x1 $y1]
+        lassign [rect_units [dict get $p_row source_m1]] x0 y0 x1 y1
+        lassign [rect_units [dict get $n_ring bbox]] - - - ring_top
+        paint_rect m1 [list $x0 $y0 $x1 [expr {$ring_top - [grid_units $ring_width] / 2}]]
     }
     dict set pins a [list m1 [rect_um $strap_a]]
     dict set pins b [list m3 [rect_um $strap_b]]
-    dict set pins vss [dict get $pring pins vss]
-    dict set pins vdd [dict get $nring pins vdd]
+    dict set pins vss [dict get $p_ring pins vss]
+    dict set pins vdd [dict get $n_ring pins vdd]
     dict set result pins $pins
-    dict set result bbox [rect_um [union [list [rect_units [dict get $pring bbox]] [rect_units [dict get $nring bbox]]]]]
-    dict set result rings [list [dict get $pring ring] [dict get $nring ring]]
+    dict set result bbox [rect_um [union [list [rect_units [dict get $p_ring bbox]] [rect_units [dict get $n_ring bbox]]]]]
+    dict set result rings [list [dict get $p_ring ring] [dict get $n_ring ring]]
     return $result
 }

@@ -1,5 +1,3 @@
-# NMOS 1:N tail mirror: reference MB (two fingers) centred in one row of tail MT fingers
-
 namespace eval filpair {}
 
 proc filpair::tail_mirror_defaults {} {
@@ -9,7 +7,7 @@ proc filpair::tail_mirror_defaults {} {
 proc filpair::tail_mirror_check {who arglist} {
     set p [options $who [tail_mirror_defaults] $arglist]
     matched_check $who $p p
-    # MT has 2N fingers, N on each side of MB, in runs that start and end on vss
+    # Each side of MB holds N tail fingers in one run, which must be even to end on vss.
     require_count $who ratio [dict get $p ratio] 1
     return $p
 }
@@ -28,13 +26,14 @@ proc filpair::tail_mirror {args} {
     set result [dict create w $w l $l ratio $ratio dummies $dummies rows [list $pattern]]
     set row [fet_row -type n -w $w -l $l -pattern $pattern -gates top -x $x -y $y -gate_nets {T g B g}]
 
-    # the diode on the left, the tail drain carried out on the right
+    # bias and tail straps
     set bias [m1_strap [strap_x $row left] [list [rect_units [dict get $row gate_li g]]] \
         [list [rect_units [dict get $row drain_m2 B]]]]
     set tail [m3_strap [strap_x $row right] [list [rect_units [dict get $row drain_m2 T]]]]
 
+    # p+ ring and vss ties
     set inside [union [list [rect_units [dict get $row bbox]] $bias $tail]]
-    set ring [guard_ring -box [rect_um [grow $inside [u $ring_gap]]] -type p -width $ring_width]
+    set ring [guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type p -width $ring_width]
     tie_to_ring [rect_units [dict get $row source_m1]] [dict get $ring bbox] $ring_width {left right}
 
     dict set result pins [dict create \

@@ -1,5 +1,3 @@
-# CASE=cell GDS=file: the smallest input pair with the first A gate of the upper row stopping
-# halfway across its diffusion
 source [file join [file dirname [file normalize [info script]]] layout_case.tcl]
 
 if {[catch {
@@ -14,7 +12,7 @@ if {[catch {
     exit 1
 }
 
-# the upper row takes its gates out at the top, so the lower half of the channel goes
+# lower half of a gate
 box values $x0 $y0 $x1 [expr {($y0 + $y1) / 2}]
 erase poly
 

@@ -1,4 +1,3 @@
-# CASE=cell GDS=file: the smallest input pair as the library draws it
 source [file join [file dirname [file normalize [info script]]] layout_case.tcl]
 
 if {[catch {filpair::cc_pair -w 0.42 -l 0.15 -fingers 4} message]} {

@@ -1,4 +1,3 @@
-# CASE=cell GDS=file: a p+ ring with nothing in it
 source [file join [file dirname [file normalize [info script]]] layout_case.tcl]
 
 if {[catch {filpair::guard_ring -box {0 0 3 3} -type p} message]} {
