@@ -1,5 +1,7 @@
 gain cell open-loop gain at every code and unity-gain frequency at the top code
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* typical supply and load for a run on its own, which signoff overrides after the deck
+.param vdd=1.8 cload=1p
 .include ../cells/gain_cell.spice
 .param acn=0
 .include servo.inc
@@ -14,17 +16,9 @@ foreach b2 0 1
       alterparam c1 = $b1
       alterparam c2 = $b2
       reset
+      set where = "code $&code:"
       op
-      let unbalanced = abs(v(out) - v(xdut.x))
-      let apart = abs(v(inn) - v(inp))
-      if unbalanced > 1e-3
-        echo "error: code $&code: servo did not balance the output, out - x = $&unbalanced V"
-        quit 1
-      end
-      if apart > 50e-3
-        echo "error: code $&code: servo left the inputs $&apart V apart"
-        quit 1
-      end
+      source $ROOT/benches/balance_check.ctl
       ac dec 20 1 1e9
       let gain = vdb(out)[0]
       echo "gain_db_code$&code = $&gain"

@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# gain_top_db, gain_range_db and gain_step_min_db from the ac bench's gain at each code
-# usage: tclsh benches/gain_figures.tcl [run.log]; without an argument $SIGNOFF_DIR/run.log
-
 proc fail {message} {
     puts stderr "gain_figures: $message"
     exit 1
@@ -29,7 +26,7 @@ proc code_gains {text codes} {
     return [lmap code [lsort -integer [dict keys $gains]] {dict get $gains $code}]
 }
 
-# gains in code order: the top code's gain, the range and the smallest step up
+# top gain, range and smallest step, from gains in code order
 proc figures {gains} {
     set steps {}
     foreach low [lrange $gains 0 end-1] high [lrange $gains 1 end] {

@@ -1,22 +1,16 @@
 gain cell input-referred noise density at 1 MHz, top code
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* typical supply and load for a run on its own, which signoff overrides after the deck
+.param vdd=1.8 cload=1p
 .include ../cells/gain_cell.spice
 .param acn=0
 .include servo.inc
 vinp inp 0 dc {vcm} ac 1
 
 .control
+set where = "top code:"
 op
-let unbalanced = abs(v(out) - v(xdut.x))
-let apart = abs(v(inn) - v(inp))
-if unbalanced > 1e-3
-  echo "error: servo did not balance the output, out - x = $&unbalanced V"
-  quit 1
-end
-if apart > 50e-3
-  echo "error: servo left the inputs $&apart V apart"
-  quit 1
-end
+source $ROOT/benches/balance_check.ctl
 noise v(out) vinp lin 1 1e6 1e6
 setplot noise1
 let offgrid = abs(frequency - 1e6)

@@ -2,19 +2,22 @@ Sizing
 ======
 
 The sizing code in sizing/ chooses the finger counts of the gain cell from a short list of
-targets, writes them to sizing/device_table.txt, and then checks the top-code gain of the
+targets and writes them to sizing/device_table.txt. It then checks the top-code gain of the
 resulting cell against the hand formula of the active-load differential pair,
 
     Av = gm / ((lambda_n + lambda_p) * Id)
 
-taken from "From ideal to real: the active-load MOSFET differential pair", section 2.2. Lambda of
-nfet_01v8 and pfet_01v8 is extracted in three ways, and the gain each gives is printed beside the
-ac gain of the same netlist at the seven corners of signoff/filpair.limits.toml.
+which is taken from "From ideal to real: the active-load MOSFET differential pair", section 2.2.
+Lambda of nfet_01v8 and pfet_01v8 is extracted in three ways. The gain that each way predicts is
+printed beside the ac gain of the same netlist at the seven corners of signoff/filpair.limits.toml.
 
-``make sizing`` runs ``tclsh sizing/sizing.tcl``. It writes the device table, regenerates
-cells/gain_cell.spice from it with cells/gain_cell_schematic.tcl, runs the simulations, prints
-the sizing report and keeps a copy in build/sizing/report.txt. ``make`` runs it as well. A full
-run takes about one minute on two cores.
+``make sizing`` runs ``tclsh sizing/sizing.tcl``, which writes the device table and regenerates
+cells/gain_cell.spice from it with cells/gain_cell_schematic.tcl. It then runs the simulations,
+prints the sizing report and keeps a copy in build/sizing/report.txt. ``make`` runs it as well.
+When a folder is named as the argument, the device table and netlist are written under that
+folder instead of the project, which ``make check-generated`` uses to compare them with the
+committed files. A full run took 51 s with ``SIZING_JOBS=2`` on two cores of the
+development machine.
 
 Device table
 ------------
@@ -41,11 +44,11 @@ max_fingers       16       largest count tried for the pair and the load
 
 The load target keeps the diode node x high enough for the pair and tail to stay saturated at
 the low-supply corners. The shunt switches and inverters are copied into the table unchanged.
-Finger counts that no target reaches, or an Itail/Iref that is not a whole number, end the run
-with an error.
+The run ends with an error when no finger count reaches a target or when Itail/Iref is not a
+whole number.
 
-The report of ``make sizing`` gives the candidates below, from which the table holds 8 pair
-fingers, 8 load fingers, and 2 and 20 fingers for MB and MT.
+The report of ``make sizing`` gives the candidates below. The table holds 8 pair fingers and 8
+load fingers, with 2 fingers for MB and 20 for MT.
 
 ======= =================== ==================
 fingers pair gm/Id (1/V)    load ``|Vgs|`` (V)
@@ -56,73 +59,81 @@ fingers pair gm/Id (1/V)    load ``|Vgs|`` (V)
 16      17.74               1.091
 ======= =================== ==================
 
-The table's first line states that it is generated. tests/sizing.test runs the table step again
-and fails if its output differs from the committed file.
+The first line of the table states that it is generated. tests/sizing.test runs the table step
+again and fails if its output differs from the committed file.
 
 Lambda extraction
 -----------------
 
 Each extraction simulates the pair device (nfet_01v8, W 4 um, L 1 um, 8 fingers) or the load
-device (pfet_01v8, W 8 um, L 1 um, 8 fingers) as one instance a finger, exactly as the
-extracted netlist will have them. A merged device would fall in another model bin.
+device (pfet_01v8, W 8 um, L 1 um, 8 fingers) as one instance a finger, as the extracted netlist
+has them. A merged device would fall in another model bin.
 
 The gate voltage for Itail/2 is found first. A .dc sweep of Vgs from 0 V to the supply in 2 mV
-steps at ``|Vds|`` = 0.9 V gives Id, and the crossing of 50 uA is interpolated on ln(Id). A .dc sweep
-of ``|Vds|`` from 0 V to the supply in 10 mV steps at that Vgs then gives the Id(Vds) curve used by
-the first two methods. These two are the methods of section 3 of the reference, and the third
-repeats the second at the device's own operating point.
+steps at ``|Vds|`` = 0.9 V gives Id, and the crossing of 50 uA is interpolated on ln(Id). A .dc
+sweep of ``|Vds|`` from 0 V to the supply in 10 mV steps at that Vgs then gives the Id(Vds) curve
+of the first two methods. These two methods are described in "From ideal to real: the
+active-load MOSFET differential pair", section 3. The third repeats the second at the operating
+point that the device has in the gain cell.
 
 ======== ================================================================================
 method   lambda
 ======== ================================================================================
 fit      slope over intercept of a least-squares straight line through Id over ``|Vds|`` from
-         Vdsat + 0.2 V to the supply, Vdsat being the model's own at ``|Vds|`` = 0.9 V
+         Vdsat + 0.2 V to the supply, with the model's Vdsat at ``|Vds|`` = 0.9 V
 mid      deriv(Id)/Id at ``|Vds|`` = 0.9 V
-op       deriv(Id)/Id of M2 and of M4 at their own Vgs, Vds and Vsb in the gain cell
+op       deriv(Id)/Id of M2 and of M4 at the Vgs, Vds and Vsb they have in the gain cell
 ======== ================================================================================
 
-The fit window must span at least 0.5 V of the sweep, otherwise the run ends with an error. The
+The fit window must span at least 0.5 V of the sweep, or the run ends with an error. The
 derivative is taken from the parabola through the three sweep points nearest the chosen Vds.
+
 For method op, the gain cell is simulated at the top code with the bench servo
-(benches/servo.inc) at an input common mode of 0.85 V. M2's and M4's terminal voltages are read
-from that operating point, and the same eight fingers are swept over plus and minus 50 mV of
-their Vds in 5 mV steps, with M2's source raised by its Vsb.
+(benches/servo.inc) at an input common mode of 0.85 V. The terminal voltages of M2 and M4 are
+read from that operating point. The same eight fingers are then swept over plus and minus 50 mV
+of their Vds in 5 mV steps, with the source of the M2 copy raised by its Vsb.
 
 Two current checks guard the sweeps. At ``|Vds|`` = 0.9 V the swept device must carry Itail/2
-within 1 %, and at the operating point the copy must carry the current of the cell's own
-device within 1 %.
+within 1 %. At the operating point the copy must carry the current of the matching cell device
+within 1 %.
 
 Gain prediction
 ---------------
 
-gm and Id in the formula are M2's, summed over its fingers at the cell's operating point. The
-simulated gain is the ac gain at 1 Hz of the same netlist with the same servo, at the top code.
-The prediction error is the predicted gain less the ac gain, in dB.
+gm and Id in the formula are those of M2, summed over its fingers at the operating point of the
+cell. The simulated gain is the ac gain at 1 Hz of the same netlist with the same servo, at the
+top code. The prediction error is the predicted gain less the ac gain, in dB.
 
 Runs
 ----
 
-Every simulation is an ngspice batch run (``ngspice -b``) in its own folder under build/sizing/,
-with a .spiceinit that sets ``ngbehavior=hsa``, ``ng_nomodcheck`` and one thread. Models come
-from the kit's combined library at the corner's process, and ``.temp`` is the corner's
-temperature. Runs go in parallel up to the core count (``SIZING_JOBS`` can lower it). Results
-are read back as ``name = value`` lines.
+Every simulation is an ngspice batch run (``ngspice -b``) in a folder of its own under
+build/sizing/. The folder holds a .spiceinit that sets ``ngbehavior=hsa``, ``ng_nomodcheck`` and
+one thread. Models come from the combined library of the PDK at the corner's process, and
+``.temp`` is the corner's temperature. Runs go in parallel up to the core count, which
+``SIZING_JOBS`` can lower. Results are read back as ``name = value`` lines.
 
-Loading the model library takes about seven seconds of each run, so the work is packed into
-fifteen runs. One run at tt sweeps all finger candidates. At each corner one run holds the cell's
-operating point, its ac gain and both Vgs sweeps, and a second run holds the Vds sweeps of the
-three methods.
+Loading the model library takes about four seconds of each run (4.4 s for a deck of one
+nfet_01v8 at tt on the development machine), so the work is packed into fifteen runs. One run
+at tt sweeps all finger candidates. At each corner one run holds the operating point of the
+cell, its ac gain and both Vgs sweeps, and a second run holds the Vds sweeps of the three
+methods.
 
-The whole sizing run fails when any run exits non-zero, when the cell's servo does not balance
-(the same 1 mV and 50 mV checks as the benches), when an expected value is missing, printed
-twice or not a number, when a sweep has the wrong number of points, or when a check above
-fails. No run has a time-out. ngspice's own iteration limits bound every analysis.
+The whole sizing run fails in any of these cases:
+
+* a run exits non-zero
+* the servo of the cell does not balance (the same 1 mV and 50 mV checks as the benches)
+* an expected value is missing, printed twice or not a number
+* a sweep has the wrong number of points
+* one of the checks above fails
+
+No run has a time-out, because the iteration limits of ngspice bound every analysis.
 
 Results
 -------
 
-The tables were made by ``make sizing`` on the committed tree. Lambda is in 1/V, and M2's Vds
-and M4's ``|Vds|`` are the operating point used by method op.
+The tables were made by ``make sizing`` on the committed tree. Lambda is in 1/V. M2 Vds and
+M4 Vsd are the operating point used by method op.
 
 ========= ======= ======= ====== ====== ====== ====== ====== ======
 corner    M2 Vds  M4 Vsd  n fit  n mid  n op   p fit  p mid  p op
@@ -136,7 +147,7 @@ sf        0.456   1.180   0.0950 0.0871 0.1300 0.0314 0.0320 0.0260
 fs        0.593   1.089   0.0951 0.0872 0.1102 0.0315 0.0320 0.0278
 ========= ======= ======= ====== ====== ====== ====== ====== ======
 
-Gain at the top code in dB, from the same run.
+The gain at the top code in dB comes from the same run.
 
 ========= ====== ====== ===== ===== ===== ===== ===== =====
 corner    ac     fit    error mid   error op    error
@@ -151,13 +162,13 @@ fs        41.01  41.80  +0.78 42.32 +1.30 41.05 +0.03
 ========= ====== ====== ===== ===== ===== ===== ===== =====
 
 Lambda taken away from the operating point predicts too much gain at every corner, by up to
-1.85 dB (fit) and 2.37 dB (mid), both at sf. The pair runs at a Vds of only 0.46 to 0.63 V, where
-lambda_n is 0.094 to 0.143 per volt against 0.075 to 0.102 at 0.9 V. The load sits above 0.9 V
-and its lambda at the operating point is lower than at 0.9 V, which offsets a little of the
-pair's error. Lambda taken at each device's own operating point predicts the ac gain within
-0.03 dB at every corner. Note that methods fit and mid also leave out the pair's body effect,
-since they are taken with the source on the body. Sizing by gain must therefore use the
-operating-point lambda.
+1.85 dB (fit) and 2.37 dB (mid), both at sf. The pair runs at a Vds of only 0.46 to 0.63 V,
+where lambda_n is 0.094 to 0.143 per volt against 0.075 to 0.102 at 0.9 V. The load sits above
+0.9 V, and its lambda at the operating point is lower than at 0.9 V, which offsets a little of
+the error of the pair. Lambda taken at the operating point of each device predicts the ac gain
+within 0.03 dB at every corner. Note that methods fit and mid also leave out the body effect of
+the pair, because they are taken with the source on the body. Sizing by gain must therefore use
+the operating-point lambda.
 
 The sf gain of 39.83 dB equals the finger-level gain_top figure at sf of
 ``signoff sim signoff/filpair.toml ac --schematic --corner sf`` (39.831 dB).
@@ -171,8 +182,8 @@ tests/sizing.test holds the unit tests of the sizing code and runs under ``make 
 check                               fails when
 =================================== ===========================================================
 worked example                      lambda_n 0.02 and lambda_p 0.015 per volt, 50 uA and 200 uS
-                                    do not give 114.3 (41.2 dB), as in section 4.1 of the
-                                    reference
+                                    do not give 114.3 (41.2 dB), as in "From ideal to real: the
+                                    active-load MOSFET differential pair", section 4.1
 fit and derivative                  a hand least-squares fit, a made-up straight line or a
                                     made-up exponential is not reproduced
 fit window                          a sweep without 0.5 V above Vdsat + 0.2 V is accepted, or a
@@ -180,6 +191,9 @@ fit window                          a sweep without 0.5 V above Vdsat + 0.2 V is
 output reading                      garbled, cut-off, nan, empty or short output is accepted
 current checks                      a sweep 1.1 % off its current is accepted, or 0.9 % is refused
 worst corner and finger counts      the choice changes with the order of the values
+corner file                         a file without corners, an unknown process, a missing vdd, a
+                                    garbled line, a temperature that is not a number or a
+                                    repeated corner name is accepted
 runs                                a run that quits with 1 or has no model library is accepted
 device table                        the committed table differs from the sizing code's output
 against simulation (tt)             a lambda at the operating point or at 0.9 V is more than

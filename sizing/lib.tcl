@@ -13,16 +13,16 @@ namespace eval sizing {
 }
 
 proc sizing::slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
     return $text
 }
 
 proc sizing::spit {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 # corner file
@@ -199,7 +199,7 @@ proc sizing::least_squares {xs ys} {
     return [list $slope [expr {$ymean - $slope * $xmean}]]
 }
 
-# lambda as slope over intercept of a line fitted from vdsat + fit_margin up to the supply
+# lambda from a straight-line fit
 proc sizing::lambda_fit {vds ids vdsat supply} {
     variable fit_margin
     variable fit_span
@@ -225,7 +225,7 @@ proc sizing::lambda_fit {vds ids vdsat supply} {
     return [expr {$slope / $intercept}]
 }
 
-# value and first derivative at x0 from the parabola through the three nearest points
+# parabola through three nearest points
 proc sizing::local_slope {xs ys x0} {
     set n [llength $xs]
     if {$n < 3 || [llength $ys] != $n} {
@@ -235,6 +235,7 @@ proc sizing::local_slope {xs ys x0} {
     if {$x0 < [lindex $xs 0] - 1e-12 || $x0 > [lindex $xs end] + 1e-12} {
         error "$x0 lies outside the sweep [lindex $xs 0] to [lindex $xs end]"
     }
+
     set nearest 0
     for {set i 1} {$i < $n} {incr i} {
         if {abs([lindex $xs $i] - $x0) < abs([lindex $xs $nearest] - $x0)} {
@@ -242,15 +243,16 @@ proc sizing::local_slope {xs ys x0} {
         }
     }
     set i [expr {min(max($nearest, 1), $n - 2)}]
+
     lassign [lrange $xs [expr {$i - 1}] [expr {$i + 1}]] a b c
     lassign [lrange $ys [expr {$i - 1}] [expr {$i + 1}]] ya yb yc
-    set wa [expr {1.0 / (($a - $b) * ($a - $c))}]
-    set wb [expr {1.0 / (($b - $a) * ($b - $c))}]
-    set wc [expr {1.0 / (($c - $a) * ($c - $b))}]
-    set value [expr {$ya * $wa * ($x0 - $b) * ($x0 - $c) + $yb * $wb * ($x0 - $a) * ($x0 - $c) \
-        + $yc * $wc * ($x0 - $a) * ($x0 - $b)}]
-    set slope [expr {$ya * $wa * (2 * $x0 - $b - $c) + $yb * $wb * (2 * $x0 - $a - $c) \
-        + $yc * $wc * (2 * $x0 - $a - $b)}]
+    set weight_a [expr {1.0 / (($a - $b) * ($a - $c))}]
+    set weight_b [expr {1.0 / (($b - $a) * ($b - $c))}]
+    set weight_c [expr {1.0 / (($c - $a) * ($c - $b))}]
+    set value [expr {$ya * $weight_a * ($x0 - $b) * ($x0 - $c) \
+        + $yb * $weight_b * ($x0 - $a) * ($x0 - $c) + $yc * $weight_c * ($x0 - $a) * ($x0 - $b)}]
+    set slope [expr {$ya * $weight_a * (2 * $x0 - $b - $c) \
+        + $yb * $weight_b * (2 * $x0 - $a - $c) + $yc * $weight_c * (2 * $x0 - $a - $b)}]
     return [list $value $slope]
 }
 
@@ -262,7 +264,7 @@ proc sizing::lambda_at {vds ids x0} {
     return [expr {$slope / $value}]
 }
 
-# gate voltage where the current first reaches target, interpolated on log(current)
+# first crossing of the target
 proc sizing::crossing {xs ys target} {
     increasing $xs
     foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
@@ -276,7 +278,8 @@ proc sizing::crossing {xs ys target} {
     error "current never reaches $target in the sweep"
 }
 
-# gm/Id as the slope of ln(Id), which the parabola follows closely in weak and moderate inversion
+# Take gm/Id as the slope of ln(Id) rather than of Id, because a parabola follows ln(Id)
+# closely in weak and moderate inversion.
 proc sizing::gm_over_id {vgs ids current} {
     set x [crossing $vgs $ids $current]
     set logs {}
@@ -401,7 +404,7 @@ proc sizing::header {title corner pdk} {
         ".temp [dict get $corner temp]"]
 }
 
-# prints every point of the current sweep as name = value lines, one name after another
+# sweep as name = value lines
 proc sizing::print_sweep {columns} {
     set lines {}
     foreach {name expression} $columns {
@@ -447,7 +450,7 @@ proc sizing::table_deck {targets corner pdk} {
     return "[join $lines \n]\n"
 }
 
-# the cell at the top code with the bench's servo, and a Vgs sweep of each lambda device at Itail/2
+# top-code cell and Vgs sweeps
 proc sizing::cell_deck {root netlist devices targets corner pdk} {
     variable vgs_step
     set vds [dict get $targets vds_mid]
@@ -461,17 +464,8 @@ proc sizing::cell_deck {root netlist devices targets corner pdk} {
         "vdn dn 0 $vds" "vg g 0 0" "eg gp 0 g 0 -1" "vdp dp 0 -$vds" "vidn dn dnm 0" "vidp dpm dp 0"
     lappend lines {*}[instances n $m2 dnm g 0 0]
     lappend lines {*}[instances p $m4 dpm gp 0 0]
-    lappend lines .control "set numdgt=12" op \
-        "let unbalanced = abs(v(out) - v(xdut.x))" \
-        "let apart = abs(v(inn) - v(inp))" \
-        "if unbalanced > 1e-3" \
-        "  echo \"error: servo did not balance the output, out - x = \$&unbalanced V\"" \
-        "  quit 1" \
-        end \
-        "if apart > 50e-3" \
-        "  echo \"error: servo left the inputs \$&apart V apart\"" \
-        "  quit 1" \
-        end \
+    lappend lines .control "set numdgt=12" "set where = \"top code:\"" op \
+        "source [file join $root benches balance_check.ctl]" \
         [sum_parameter gm2 xdut.xm2 $m2 gm] \
         [sum_parameter id2 xdut.xm2 $m2 id] \
         [sum_parameter gds2 xdut.xm2 $m2 gds] \
@@ -492,7 +486,7 @@ proc sizing::cell_deck {root netlist devices targets corner pdk} {
     return "[join $lines \n]\n"
 }
 
-# Vds sweeps at the Vgs found for Itail/2, and around each device's own operating point
+# Vds sweeps
 proc sizing::sweep_deck {devices targets corner pdk vgs_n vsg_p op} {
     variable mid_step
     variable op_half_span
@@ -507,7 +501,8 @@ proc sizing::sweep_deck {devices targets corner pdk vgs_n vsg_p op} {
     lappend lines {*}[instances n $m2 dnm gn 0 0]
     lappend lines {*}[instances p $m4 dpm gp 0 0]
 
-    # own operating point: M2 with its source raised by Vsb, M4 with source and body together
+    # Raise the source of the M2 copy by Vsb and keep its body on ground, to repeat the body
+    # effect M2 sees in the cell.
     set vsb [dict get $op vsb2]
     lappend lines "vson son 0 $vsb" "vgon gon 0 [expr {$vsb + [dict get $op vgs2]}]" \
         "vdon don son [dict get $op vds2]" "vidon don donm 0" \
@@ -515,8 +510,8 @@ proc sizing::sweep_deck {devices targets corner pdk vgs_n vsg_p op} {
     lappend lines {*}[instances on $m2 donm gon son 0]
     lappend lines {*}[instances op $m4 dopm gop 0 0]
 
-    set vn [dict get $op vds2]
-    set vp [dict get $op vsd4]
+    set vds2 [dict get $op vds2]
+    set vsd4 [dict get $op vsd4]
     lappend lines .control "set numdgt=12" op \
         "let vdsat_n = abs(@m.xn_1.msky130_fd_pr__[dict get $m2 model]\[vdsat\])" \
         "let vdsat_p = abs(@m.xp_1.msky130_fd_pr__[dict get $m4 model]\[vdsat\])" \
@@ -531,9 +526,9 @@ proc sizing::sweep_deck {devices targets corner pdk vgs_n vsg_p op} {
     lappend lines {*}[print_sweep {vds_n "v(dn)" id_n "i(vidn)"}]
     lappend lines "dc vdp 0 [expr {-$vdd}] [expr {-$mid_step}]"
     lappend lines {*}[print_sweep {vds_p "-v(dp)" id_p "i(vidp)"}]
-    lappend lines "dc vdon [expr {$vn - $op_half_span}] [expr {$vn + $op_half_span}] $op_step"
+    lappend lines "dc vdon [expr {$vds2 - $op_half_span}] [expr {$vds2 + $op_half_span}] $op_step"
     lappend lines {*}[print_sweep {vds_on "v(don) - v(son)" id_on "i(vidon)"}]
-    lappend lines "dc vdop [expr {$op_half_span - $vp}] [expr {-$vp - $op_half_span}] [expr {-$op_step}]"
+    lappend lines "dc vdop [expr {$op_half_span - $vsd4}] [expr {-$vsd4 - $op_half_span}] [expr {-$op_step}]"
     lappend lines {*}[print_sweep {vds_op "-v(dop)" id_op "i(vidop)"}] "quit 0" .endc .end
     return "[join $lines \n]\n"
 }
@@ -596,7 +591,7 @@ proc sizing::collect {channel folder} {
     incr active -1
 }
 
-# runs = folder deck ...; returns folder output ..., or fails if any run failed
+# parallel runs
 proc sizing::run_decks {runs} {
     variable active
     variable results
@@ -661,7 +656,7 @@ proc sizing::cell_values {text corner targets} {
     return $op
 }
 
-# the three lambdas of each device type, after checking that each sweep carries the current it should
+# three lambdas per device type
 proc sizing::lambdas {text corner targets op} {
     variable mid_step
     variable op_half_span

@@ -1,9 +1,5 @@
-# sizing targets; every sizing choice is made from these and nowhere else
-
-# gm/Id and |Vgs| are taken at Itail/2 and |Vds| = vds_mid on the table_corner, source on the body.
-# The pair takes the smallest multiple of pair_step fingers that reaches pair_gm_id (1/V), and the
-# load the smallest multiple of load_step whose |Vgs| is at most load_vsg_max, which keeps the
-# diode node high enough for the pair at the low-supply corners.
+# The load's |Vgs| is capped at load_vsg_max to keep the diode node high enough for the pair at
+# the low-supply corners.
 set targets {
     itail             100e-6
     iref              10e-6
@@ -21,7 +17,7 @@ set targets {
     table_corner      tt
 }
 
-# shunt switches and their inverters keep the sizes the gain steps were set with
+# The shunt switches and their inverters keep the sizes that set the gain steps.
 set fixed_devices {
     {MS0 switch   nfet_01v8 0.42 4    1}
     {MS1 switch   nfet_01v8 0.42 4    2}

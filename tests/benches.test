@@ -7,7 +7,7 @@ set work [file join $root build tests benches]
 file delete -force $work
 file mkdir $work
 set f [open [file join $work .spiceinit] w]
-puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs ROOT=$root"
 close $f
 
 source [file join $root benches gain_figures.tcl]
@@ -79,14 +79,14 @@ test figures-script-prints {the post script prints the three figures} -body {
     exec tclsh [file join $root benches gain_figures.tcl] [file join $work good.log]
 } -result "gain_top_db = 38.0000\ngain_range_db = 28.0000\ngain_step_min_db = 1.0000"
 
-# the op bench's balance check on altered copies of the bench
-proc op_case {name edits} {
-    global root pdk work
+# altered copies of a bench and of the servo it includes
+proc bench_case {bench name edits} {
+    global root work
     set servo [slurp [file join $root benches servo.inc]]
-    set deck [slurp [file join $root benches op.sp]]
+    set deck [slurp [file join $root benches $bench.sp]]
     foreach {from to} $edits {
         if {[string first $from $servo$deck] < 0} {
-            error "case $name: \"$from\" is not in the bench"
+            error "case $name: \"$from\" is not in the $bench bench"
         }
         foreach var {servo deck} {
             set $var [string map [list $from $to] [set $var]]
@@ -94,22 +94,28 @@ proc op_case {name edits} {
     }
     spit [file join $work $name.inc] $servo
     set deck [string map [list \
-        /opt/pdk $pdk \
         ../cells/gain_cell.spice [file join $root cells gain_cell.spice] \
         "servo.inc" [file join $work $name.inc]] $deck]
-    set deck [regsub {\n} $deck "\n.param vdd=1.8 cload=1p\n"]
     spit [file join $work $name.sp] $deck
     set failed [catch {exec sh -c "cd $work && ngspice -b $name.sp" 2>@1} output]
-    set figure [regexp -line {^idd_ua = [0-9.eE+-]+$} $output]
+    spit [file join $work $name.log] $output
+    set figure [regexp -line {^(idd_ua|gain_db_code\d|vn_1meg_nv|vos_mv|cmrr_1k_db) = [0-9.eE+-]+$} $output]
     set said [regexp -line {^error: .*$} $output message]
     return [list $failed $figure [expr {$said ? [lindex [split $message :] 0] : "no error"}]]
 }
 
+proc op_case {name edits} {
+    bench_case op $name $edits
+}
+
+set stuck {"binn innservo 0 v = {vcm} + 0.1*tanh(v(int))" "vstuck innservo 0 400"}
+
+# the shared balance check, on the op bench
 test balance-nominal {the bench as it is balances and prints its figure} -body {
     op_case nominal {}
 } -result {0 1 {no error}}
 test balance-stuck-400 {servo output stuck at 400 V} -body {
-    op_case stuck {"binn innservo 0 v = {vcm} + 0.1*tanh(v(int))" "vstuck innservo 0 400"}
+    op_case stuck $stuck
 } -result {1 0 error}
 test balance-output-over {output held 1.1 mV off x} -body {
     op_case out_over {"gservo 0 int out xdut.x 1u" "gservo 0 int out xsense 1u\nvsense xsense xdut.x 1.1m"}
@@ -126,6 +132,52 @@ test balance-inputs-over {inputs held 51 mV apart} -body {
 test balance-inputs-under {inputs held 49 mV apart} -body {
     op_case in_under {"xdut inp inn " "xdut inp inndut " "vinn inn innservo" "vshift inn inndut 49m\nvinn inn innservo"}
 } -result {0 1 {no error}}
+test balance-inputs-negative {inputs held 51 mV apart the other way} -body {
+    op_case in_negative {"xdut inp inn " "xdut inp inndut " "vinn inn innservo" "vshift inn inndut -51m\nvinn inn innservo"}
+} -result {1 0 error}
+test balance-script-missing {the shared check cannot be found} -body {
+    op_case no_script {balance_check.ctl balance_gone.ctl}
+} -result {1 0 {no error}}
+
+# every other bench calls the shared check after its operating point
+foreach bench {ac noise cmrr offset} {
+    test balance-$bench-stuck "the $bench bench with its servo output stuck at 400 V" -body {
+        bench_case $bench ${bench}_stuck $stuck
+    } -result {1 0 error}
+    test balance-$bench-output-over "the $bench bench with its output held 1.1 mV off x" -body {
+        bench_case $bench ${bench}_out_over {"gservo 0 int out xdut.x 1u" "gservo 0 int out xsense 1u\nvsense xsense xdut.x 1.1m"}
+    } -result {1 0 error}
+}
+test balance-ac-code {the ac bench names the code whose balance failed} -body {
+    bench_case ac ac_code $stuck
+    regexp -line {^error: code 0: servo did not balance} [slurp [file join $work ac_code.log]]
+} -result 1
+
+# noise taken off 1 MHz
+test noise-on-grid {the noise point 0.5 Hz off 1 MHz is taken} -body {
+    bench_case noise noise_near {"lin 1 1e6 1e6" "lin 1 1000000.5 1000000.5"}
+} -result {0 1 {no error}}
+test noise-off-grid {the noise point 2 Hz off 1 MHz is refused} -body {
+    bench_case noise noise_off {"lin 1 1e6 1e6" "lin 1 1000002 1000002"}
+} -result {1 0 error}
+test noise-off-grid-under {the noise point 2 Hz under 1 MHz is refused} -body {
+    bench_case noise noise_under {"lin 1 1e6 1e6" "lin 1 999998 999998"}
+} -result {1 0 error}
+
+# a bench run on its own through make, finding the kit from PDK_ROOT
+test bench-on-its-own {make bench-op prints the supply current} -body {
+    set output [exec make -s -C $root bench-op 2>@1]
+    regexp -line {^idd_ua = ([0-9.]+)$} $output -> idd
+    expr {$idd > 90 && $idd < 110}
+} -result 1
+test bench-no-kit {make bench-op with PDK_ROOT at a folder that holds no kit} -body {
+    set failed [catch {exec env PDK_ROOT=[file join $work nokit] make -s -C $root bench-op 2>@1} output]
+    list $failed [regexp -line {^idd_ua = } $output]
+} -result {1 0}
+test bench-ac-figures {make bench-ac adds the gain figures to the code gains} -body {
+    set output [exec make -s -C $root bench-ac 2>@1]
+    list [llength [regexp -all -inline -line {^gain_db_code\d = } $output]] [regexp -line {^gain_range_db = } $output]
+} -result {8 1}
 
 # gain at every code against gm1 / (gds2 + gds4 + 2 Gsw) from the same operating point, tt
 test gain-hand {ac gain within 1 dB of the hand calculation at every code, code 7 highest, code 0 lowest} -body {

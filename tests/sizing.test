@@ -76,7 +76,7 @@ test fit-unordered {a sweep out of order} -body {
     failure {sizing::lambda_fit {0.5 0.4 1.0 1.5} {1 2 3 4} 0.1 1.8}
 } -result {1 {sweep is not in increasing order at 0.5, 0.4}}
 
-# deriv over Id
+# derivative over Id
 test deriv-exponential {Id = 30 uA * exp(0.08 Vds) gives 0.08 per volt at 0.9 V} -body {
     set vds [grid 0 1.8 0.01]
     near [sizing::lambda_at $vds [lmap x $vds {expr {30e-6 * exp(0.08 * $x)}}] 0.9] 0.08 1e-6
@@ -178,7 +178,7 @@ test values-nan {a value printed as nan} -body {
     failure {sizing::read_values "vgs = 0.1\nid_n = nan\n" {vgs id_n}}
 } -result {1 {id_n is not a number: "nan"}}
 
-# lambdas from made-up sweeps: straight lines at 0.9 V, exponentials around the operating point
+# lambdas from made-up sweeps
 set made_corner {name tt process tt vdd 1.8 temp 27 params {cload 1e-12}}
 set made_op {gm2 7e-4 id2 45e-6 id4 45e-6 vds2 0.5 vsd4 1.1 gain_db 40.5}
 proc made_output {{mid_offset 0} {op_offset 0}} {
@@ -197,7 +197,9 @@ proc made_output {{mid_offset 0} {op_offset 0}} {
     }
     return [join $lines \n]
 }
-# deriv/Id of a straight line is lambda / (1 + lambda Vds), not lambda
+
+# The derivative over Id of a straight line is lambda / (1 + lambda Vds), not lambda, which the
+# expected mid values allow for.
 test lambdas-made-up {the three lambdas of made-up sweeps and the gain they predict} -body {
     set result [sizing::lambdas [made_output] $made_corner $targets $made_op]
     set expected [list n_fit 0.05 n_mid [expr {0.05 / 1.045}] n_op 0.12 p_fit 0.03 p_mid [expr {0.03 / 1.027}] p_op 0.027]

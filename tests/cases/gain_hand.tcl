@@ -1,15 +1,14 @@
-# writes a deck that prints the gain cell's small-signal parameters and its ac gain at every code
-# usage: tclsh tests/cases/gain_hand.tcl ROOT PDK_ROOT OUT.sp
-
 lassign $argv root pdk out
+
+# finger counts
 set devices {}
-set f [open [file join $root sizing device_table.txt]]
-foreach line [split [read $f] \n] {
+set channel [open [file join $root sizing device_table.txt]]
+foreach line [split [read $channel] \n] {
     if {[llength $line] == 6 && [string index $line 0] ne "#"} {
         dict set devices [lindex $line 0] [lindex $line 5]
     }
 }
-close $f
+close $channel
 
 proc sum {name prefix model parameter count} {
     set terms [list $name]
@@ -19,6 +18,7 @@ proc sum {name prefix model parameter count} {
     return "let $name = [join $terms { + }]"
 }
 
+# small-signal parameters and ac gain at every code
 set lines [list \
     "gain cell small-signal parameters at each code" \
     ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt" \
@@ -43,6 +43,7 @@ for {set code 0} {$code < 8} {incr code} {
         "ac lin 1 1 1" "let gain = vdb(out)" "echo \"ac_gain $code \$&gain\""
 }
 lappend lines quit .endc .end
-set f [open $out w]
-puts $f [join $lines \n]
-close $f
+
+set channel [open $out w]
+puts $channel [join $lines \n]
+close $channel
