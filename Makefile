@@ -1,6 +1,7 @@
-MAGIC   ?= magic
-MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-TCLSH   ?= tclsh
+MAGIC      ?= magic
+MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TCLSH      ?= tclsh
+NGSPICE    ?= ngspice
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS := $(shell $(TCLSH) scripts/cell_names.tcl)
@@ -8,10 +9,17 @@ GDS   := $(CELLS:%=build/gds/%.gds)
 # the layout check judges transistor rows and their rings, so capacitor cells are left out
 CHECKED := $(filter-out build/gds/mim_cap_%,$(GDS))
 LIB   := $(wildcard lib/filpair/*.tcl)
+BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
-.PHONY: all layouts schematics sizing test unit check-layout signoff pending clean
+# committed files that a generator writes, and the run folders it writes them from
+GENERATED := sizing/device_table.txt cells/gain_cell.spice $(CELLS:%=cells/%.spice)
+FRESH     := build/generated
+SIGNOFF_RUN := build/signoff/filpair
 
-all: layouts schematics sizing
+.PHONY: all layouts schematics sizing test unit check-layout check-generated check-datasheet \
+	datasheet signoff pending clean $(BENCHES:%=bench-%)
+
+all: sizing schematics layouts
 
 layouts: $(GDS)
 
@@ -26,6 +34,31 @@ schematics:
 sizing:
 	$(TCLSH) sizing/sizing.tcl
 
+# every generator writes into a fresh folder, and each committed copy must match its output
+check-generated:
+	rm -rf $(FRESH)
+	@mkdir -p $(FRESH)/cells
+	$(TCLSH) sizing/sizing.tcl $(FRESH) > /dev/null
+	$(TCLSH) cells/schematics.tcl $(FRESH)/cells
+	$(TCLSH) scripts/check_generated.tcl $(FRESH) $(GENERATED)
+
+datasheet:
+	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) doc/datasheet_tables.rst
+
+check-datasheet:
+	@mkdir -p $(FRESH)/doc
+	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) $(FRESH)/doc/datasheet_tables.rst
+	$(TCLSH) scripts/check_generated.tcl $(FRESH) doc/datasheet_tables.rst
+
+# one bench at tt on the committed schematic, outside signoff
+$(BENCHES:%=bench-%): bench-%:
+	@rm -rf build/bench/$* && mkdir -p build/bench/$*
+	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs ROOT=%s\n' "$(CURDIR)" > build/bench/$*/.spiceinit
+	@cd build/bench/$* && { $(NGSPICE) -b $(CURDIR)/benches/$*.sp > run.log 2>&1; status=$$?; \
+		grep -E '^(error: |[a-z_0-9]+ = )' run.log || true; \
+		if [ $$status -eq 0 ] && [ $* = ac ]; then $(TCLSH) $(CURDIR)/benches/gain_figures.tcl run.log || status=1; fi; \
+		exit $$status; }
+
 unit:
 	$(TCLSH) tests/all.tcl
 
@@ -36,8 +69,9 @@ check-layout: $(CHECKED)
 signoff: layouts
 	signoff run signoff/filpair.toml
 
-test: unit layouts check-layout
+test: check-generated unit layouts check-layout
 	signoff run signoff/filpair.toml
+	$(MAKE) check-datasheet
 
 pending:
 	@cat signoff/pending
