@@ -60,9 +60,12 @@ Results
 -------
 
 The figures below are from the schematic (no layout parasitics yet). They were made by
-``signoff run signoff/filpair.toml`` followed by ``tclsh doc/datasheet_tables.tcl``, which
-reads the run's spec folder. The offset row is the spread of the 30 mismatch samples that the
-sign-off draws at tt.
+``signoff run signoff/filpair.toml`` followed by ``make datasheet``, which writes the tables
+from the run's values.csv, its report and its logs. The offset sigma is the sign-off's own
+figure over the 30 mismatch samples that it draws at tt. The mean and the extremes are taken
+from the same samples, and the table is not written when the sample count differs from the 30
+that the row states. ``make test`` writes the tables again from its own sign-off run and fails
+when the committed copy differs.
 
 .. include:: datasheet_tables.rst
 
