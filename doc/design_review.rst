@@ -27,11 +27,13 @@ First review
      - The servo output is limited to 100 mV around the common mode, started by a
        ``.nodeset`` at the common mode, and followed by a balance check (out within 1 mV of x,
        inn within 50 mV of inp) that ends the run with an error and no figure.
-     - tests/benches.test runs the op bench with its servo output stuck at 400 V, with the
-       output held 1.1 mV and -1.1 mV off x, and with the inputs held 51 mV apart, and each
-       ends in error with no figure. At 0.9 mV and 49 mV the bench passes. In
-       ``signoff run signoff/filpair.toml`` the ac bench balanced at all seven corners and
-       eight codes.
+     - Every bench and the sizing code's cell run source one copy of the check
+       (benches/balance_check.ctl). tests/benches.test runs the op bench with its servo output
+       stuck at 400 V, with the output held 1.1 mV above and below x, and with the inputs held
+       51 mV apart either way, and each run ends in error with no figure. At 0.9 mV and 49 mV
+       the bench passes. The ac, noise, cmrr and offset benches each end in error with the
+       servo stuck and with the output 1.1 mV off x. In ``signoff run signoff/filpair.toml``
+       the ac bench balanced at all seven corners and eight codes.
    * - R2
      - Pair dummies that share a diffusion with X, the output or the tail node either short
        that node to a rail or leave extra devices that the schematic does not have, so LVS
@@ -54,17 +56,18 @@ First review
      - The row-based fault stays in as a listed miss with its figures. A second fault draws
        the pair at half width against an unchanged schematic and is caught by LVS. The
        design is not weakened to catch the first.
-     - The row-based entry ``half_width_pair`` is in signoff/filpair.toml. In
-       ``signoff run signoff/filpair.toml`` on the schematic it was not caught: the worst noise
-       rose from 19.8 to 26.8 nV/rtHz against 40, as expected, and it is listed in
-       signoff/pending. The layout-only entry needs the gain cell's layout (not drawn yet).
+     - The row-based entry ``half_width_pair`` is in signoff/filpair.toml. It was not caught
+       on the schematic in ``signoff run signoff/filpair.toml``, as expected, because the worst
+       noise rose from 19.8 to 26.8 nV/rtHz against the limit of 40. It is listed in
+       signoff/pending. The layout-only entry waits for the gain cell's layout.
    * - R4
      - The sf corner fails the top gain at low supply with the first sizing (20.9 dB at
        -40 C and 1.62 V), because both the pair's headroom terms fall at once.
      - high
      - Second sizing: load fingers 8 a device and an input common mode of 0.85 V. The
        crossings study covers five processes, three temperatures and three supplies.
-     - Not built yet: the crossings study (signoff/pending, deliverable:crossings).
+     - The crossings study is not built yet and is listed in signoff/pending
+       (deliverable:crossings).
    * - R5
      - Cutting the tail mirror's gate line gives a singular matrix, so the fault ends in a
        crash rather than a catch.
@@ -72,9 +75,9 @@ First review
      - The tail fault cuts the strap from the tail drain to the pair's common source, with
        one entry on gain_top and one on ugb_top.
      - The entries ``tail_open_gain_top`` and ``tail_open_ugb_top`` patch the schematic
-       generator. In ``signoff run signoff/filpair.toml`` both are caught on the schematic:
-       the top gain falls to 14.2 to 16.1 dB and the unity-gain frequency to 22 to 25 Hz at
-       the seven corners, with the servo balanced and no run void.
+       generator. Both are caught on the schematic in ``signoff run signoff/filpair.toml``. The
+       top gain falls to 14.2 to 16.1 dB and the unity-gain frequency to 22 to 25 Hz at the
+       seven corners, with the servo balanced and no run void.
    * - R5a
      - The servo's integrator node had no DC path, so ngspice solved the loop through gmin
        alone. With the tail strap cut, the DC solve failed at some codes and ngspice fell back
@@ -83,25 +86,25 @@ First review
      - medium
      - A 1 TOhm resistor from the integrator node to ground gives the loop a DC solution.
        Its pole and noise lie far below every figure, and the cell's figures did not move.
-     - ``signoff run signoff/filpair.toml``: the same figures on the unchanged cell, and both
-       tail faults caught.
+     - In ``signoff run signoff/filpair.toml`` the unchanged cell gave the same figures and
+       both tail faults were caught.
    * - R6
      - A merged device stands for all of a group's fingers, falls in another model bin and
        draws one mismatch sample, so the planning figures were off.
      - low
      - Every sizing and lambda run simulates one instance a finger at the drawn width, as the
        extracted netlist has them. The test-cell schematics are written the same way.
-     - Schematics: ``cells/schematics.tcl`` writes one instance a finger, and LVS of the
-       cc_pair test cells matches them. Sizing: every lambda and gain run of ``make sizing``
-       simulates one instance a finger. Its report gives a top gain of 39.83 dB at sf, equal
-       to the finger-level gain_top of ``signoff sim signoff/filpair.toml ac --schematic
-       --corner sf`` (39.831 dB), so within 0.2 dB. doc/sizing.rst holds the report's
-       figures.
+     - ``cells/schematics.tcl`` writes one instance a finger, and LVS of the cc_pair test
+       cells matches them. Every lambda and gain run of ``make sizing`` simulates one instance
+       a finger. Its report gives a top gain of 39.83 dB at sf, equal to the finger-level
+       gain_top of ``signoff sim signoff/filpair.toml ac --schematic --corner sf``
+       (39.831 dB) and so within 0.2 dB. doc/sizing.rst holds the report's figures.
    * - R7
      - ``set rndseed`` in .spiceinit did not repeat mismatch samples in ngspice 45.
      - low
      - The long Monte Carlo study takes its seeds from ``signoff sim --samples``.
-     - Not built yet: the long offset study (signoff/pending, deliverable:monte_carlo).
+     - The long offset study is not built yet and is listed in signoff/pending
+       (deliverable:monte_carlo).
 
 Second review
 -------------
@@ -127,5 +130,54 @@ built.
      - The crossings study runs the op, ac and noise benches at every crossing and the offset
        samples at sf and fs at -40 and 125 C, and compares every binding figure with its
        limit.
-     - Not built yet: the study and the benches do not exist. The rule is in the study's row
-       of signoff/pending.
+     - The study is not built yet. Its rule is in the study's row of signoff/pending.
+
+Review of the first landing
+---------------------------
+
+The first landing was run again from a clean clone and its files were read. The defects below
+were found, and each is now a test that fails on the defect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - id
+     - case
+     - repair
+     - covering test
+   * - L1
+     - CI never ran the generators, so a committed schematic edited by hand (the four XMS2
+       lines at l=3 instead of 4) still passed every test.
+     - ``make test`` first runs the sizing and both schematic generators into
+       build/generated and fails on any committed generated file that differs, naming the
+       file and line. The datasheet tables are held to the sign-off run in the same way.
+     - tests/generated.test, which runs ``make check-generated`` on a copy with the XMS2
+       lines edited
+   * - L2
+     - The datasheet table test gave every row the same value at every corner, so a reversed
+       corner lookup passed.
+     - Every made-up value names its row and corner (or code and corner), and the test
+       asserts each position.
+     - tests/datasheet.test, rows-at-corners and gains-at-codes
+   * - L3
+     - The table generator split values.csv on commas, recomputed the offset sigma itself and
+       took any sample folders it found.
+     - values.csv is read as CSV with quoted fields, the sigma comes from the sign-off's
+       report, and a sample count other than the row's stops the generator.
+     - tests/datasheet.test, the quoted-field, report and sample-count cases
+   * - L4
+     - The schematic generator's refusals, the noise bench's off-grid check and the balance
+       check outside the op bench had no test.
+     - The benches share one balance check, which each of them calls.
+     - tests/schematics.test (table cases) and tests/benches.test (balance and noise cases)
+   * - L5
+     - An option given without a value was refused without naming it.
+     - The message names the option.
+     - tests/params.test
+   * - L6
+     - Every bench spelled out the kit's install folder.
+     - The benches load the kit through ``$PDK_ROOT``, and ``make bench-NAME`` runs one on
+       its own.
+     - tests/benches.test, bench-on-its-own and bench-no-kit
+

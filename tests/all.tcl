@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# runs every unit test file and ends on one "N passed, N failed" line
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set passed 0

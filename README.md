@@ -22,8 +22,18 @@ A machine with Magic 8.3, netgen, ngspice 45, KLayout, the sky130A kit under `$P
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending with its reason.
 
-    make          # builds every layout and netlist from source and prints the sizing report
-    make test     # unit tests, the layout check, then signoff run signoff/filpair.toml
+    make          # writes every layout, schematic and the device table from source, and prints the sizing report
+    make test     # the whole test, as CI runs it (below)
+
+`make test` first runs every generator into build/generated and fails when a committed
+generated file (the device table and the schematics) differs from its generator's output,
+naming the file and the line. It then runs the unit tests, builds the layouts, runs the layout
+check and `signoff run signoff/filpair.toml`, and last checks doc/datasheet_tables.rst against
+the tables written from that run. `make datasheet` rewrites those tables from the last run.
+
+A single bench can be run on its own at the typical corner with `make bench-NAME` (for example
+`make bench-ac`). The benches find the kit through `$PDK_ROOT`, and the run's output is kept in
+build/bench/NAME/run.log.
 
 ## Layout
 
@@ -32,10 +42,10 @@ signoff/pending with its reason.
 | lib/filpair/ | primitive library (Tcl package for Magic) |
 | cells/ | test-cell table, layout driver, schematic generators and generated schematics |
 | sizing/ | sizing targets and code, and the device table it generates |
-| benches/ | ngspice testbenches (op, ac, noise, offset, cmrr) and the servo fixture they share |
+| benches/ | ngspice testbenches (op, ac, noise, offset, cmrr), the servo and the balance check they share |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
 | checks/ | the project's own layout check of guard rings and dummies |
-| tests/ | unit tests, tests/cases/ (own inputs), tests/fixtures/ (taken from elsewhere), tests/faults/ (patches) |
+| tests/ | unit tests, tests/cases/ (own inputs) and tests/faults/ (patches) |
 | doc/ | datasheet, primitive reference, sizing method, layout check and design review |
 
 Layouts, extraction output and logs are written under build/ and never committed.
