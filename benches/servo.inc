@@ -1,4 +1,3 @@
-* gain cell under test with its supply, reference, code and servo
 .param vcm=0.85 c0=1 c1=1 c2=1 servo_start=0
 
 vdd vdd 0 {vdd}

@@ -30,9 +30,9 @@ x, y        any number
 =========== ========================================================================
 
 These limits hold for the transistor primitives. ``mim_cap`` has its own limits on w and l.
-A missing required option, an unknown option, an option given without a value, a value with
-no option name in front of it, or a number that is not finite (``NaN``, ``Inf``) is an error as
-well, and the message names the option or value at fault (for example
+A missing required option, an unknown option, an option given twice or without a value, a
+value with no option name in front of it, or a number that is not finite (``NaN``, ``Inf``) is
+an error as well, and the message names the option or value at fault (for example
 ``filpair::cc_pair: option -fingers has no value``).
 
 filpair::fet_row

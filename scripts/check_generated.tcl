@@ -47,4 +47,4 @@ if {$stale} {
     puts stderr "check_generated: $stale of [llength $argv] generated files are stale; rebuild them (make, or make datasheet) and commit the result"
     exit 1
 }
-puts "check_generated: [llength $argv] generated files match their generators"
+puts "check_generated: every one of [llength $argv] generated files matches its generator"

@@ -75,6 +75,12 @@ test cc_pair-dummies-zero {a row with no dummy} -body {
 test cc_pair-unknown {an option the procedure does not have} -body {
     refused {filpair::cc_pair {*}$pair -width 4} {*unknown option -width*}
 } -result refused
+test cc_pair-option-twice {the same option given twice} -body {
+    refused {filpair::cc_pair {*}$pair -w 2} {filpair::cc_pair: option -w is given twice}
+} -result refused
+test cc_pair-double-dash {an option spelled with two dashes} -body {
+    refused {filpair::cc_pair -w 4 -l 1 --fingers 8} {filpair::cc_pair: unknown option --fingers}
+} -result refused
 test cc_pair-odd-options {the last option without its value} -body {
     refused {filpair::cc_pair {*}$pair -dummies} {filpair::cc_pair: option -dummies has no value}
 } -result refused

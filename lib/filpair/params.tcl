@@ -10,12 +10,15 @@ proc filpair::options {who defaults arglist} {
         if {![string match -* $key] || [string is double -strict $key]} {
             error "$who: value \"$key\" has no option name in front of it"
         }
-        set name [string trimleft $key -]
+        set name [string range $key 1 end]
         if {![dict exists $defaults $name]} {
             error "$who: unknown option $key"
         }
+        if {[dict exists $given $name]} {
+            error "$who: option $key is given twice"
+        }
         set value [lindex $arglist $i+1]
-        if {$i + 1 == $count || ([string match -* $value] && [dict exists $defaults [string trimleft $value -]])} {
+        if {$i + 1 == $count || ([string match -* $value] && [dict exists $defaults [string range $value 1 end]])} {
             error "$who: option $key has no value"
         }
         dict set given $name $value
