@@ -5,7 +5,7 @@ NGSPICE    ?= ngspice
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS := $(shell $(TCLSH) scripts/cell_names.tcl)
-GDS   := $(CELLS:%=build/gds/%.gds)
+GDS   := $(CELLS:%=build/gds/%.gds) build/gds/gain_cell.gds
 # the layout check judges transistor rows and their rings, so capacitor cells are left out
 CHECKED := $(filter-out build/gds/mim_cap_%,$(GDS))
 LIB   := $(wildcard lib/filpair/*.tcl)
@@ -15,9 +15,11 @@ BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 GENERATED := sizing/device_table.txt cells/gain_cell.spice $(CELLS:%=cells/%.spice)
 FRESH     := build/generated
 SIGNOFF_RUN := build/signoff/filpair
+# benches run again on the schematic, for the datasheet's comparison with the extracted cell
+SCHEMATIC_BENCHES := op ac noise offset cmrr
 
 .PHONY: all layouts schematics sizing test unit check-layout check-generated check-datasheet \
-	datasheet signoff pending clean $(BENCHES:%=bench-%)
+	datasheet schematic-results layout-picture signoff pending clean $(BENCHES:%=bench-%)
 
 all: sizing schematics layouts
 
@@ -26,6 +28,12 @@ layouts: $(GDS)
 build/gds/%.gds: $(LIB) cells/test_cells.tcl cells/build_cell.tcl
 	@mkdir -p build/gds build/log
 	CELL=$* GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/build_cell.tcl > build/log/$*.log 2>&1 || (tail -20 build/log/$*.log; exit 1)
+	@test -s $@
+
+build/gds/gain_cell.gds: $(LIB) sizing/device_table.txt cells/gain_cell_layout.tcl
+	@mkdir -p build/gds build/log
+	@rm -f $@
+	GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_layout.tcl > build/log/gain_cell.log 2>&1 || (tail -20 build/log/gain_cell.log; exit 1)
 	@test -s $@
 
 schematics:
@@ -42,10 +50,18 @@ check-generated:
 	$(TCLSH) cells/schematics.tcl $(FRESH)/cells
 	$(TCLSH) scripts/check_generated.tcl $(FRESH) $(GENERATED)
 
-datasheet:
+schematic-results:
+	@mkdir -p build/log
+	@for bench in $(SCHEMATIC_BENCHES); do \
+		echo "signoff sim signoff/filpair.toml $$bench --schematic"; \
+		signoff sim signoff/filpair.toml $$bench --schematic > build/log/schematic_$$bench.log 2>&1 || \
+			{ tail -20 build/log/schematic_$$bench.log; exit 1; }; \
+	done
+
+datasheet: schematic-results
 	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) doc/datasheet_tables.rst
 
-check-datasheet:
+check-datasheet: schematic-results
 	@mkdir -p $(FRESH)/doc
 	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) $(FRESH)/doc/datasheet_tables.rst
 	$(TCLSH) scripts/check_generated.tcl $(FRESH) doc/datasheet_tables.rst
@@ -58,6 +74,9 @@ $(BENCHES:%=bench-%): bench-%:
 		grep -E '^(error: |[a-z_0-9]+ = )' run.log || true; \
 		if [ $$status -eq 0 ] && [ $* = ac ]; then $(TCLSH) $(CURDIR)/benches/gain_figures.tcl run.log || status=1; fi; \
 		exit $$status; }
+
+layout-picture: build/gds/gain_cell.gds
+	$(PYTHON_EXE) doc/figures/render_layout.py $< doc/figures/gain_cell_layout.png
 
 unit:
 	$(TCLSH) tests/all.tcl

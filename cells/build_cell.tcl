@@ -27,6 +27,8 @@ if {[catch {filpair::$procedure {*}$parameters} drawn]} {
 dict for {net pin} [dict get $drawn pins] {
     filpair::pin $net {*}$pin
 }
-select top cell
-gds write $gds
+if {[catch {filpair::write_gds $gds} message]} {
+    puts stderr "build_cell: $message"
+    exit 1
+}
 quit -noprompt

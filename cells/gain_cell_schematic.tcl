@@ -3,37 +3,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set table [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root sizing device_table.txt]}]
 set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root cells gain_cell.spice]}]
 
-proc read_table {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set devices {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[catch {llength $line} words] || $words != 6} {
-            error "$path:$number: expected name role model w l fingers, got \"$line\""
-        }
-        lassign $line name role model w l fingers
-        if {![string is double -strict $w] || ![string is double -strict $l] || ![string is integer -strict $fingers] || $fingers < 1} {
-            error "$path:$number: w and l must be numbers and fingers a positive whole number, got \"$line\""
-        }
-        if {[dict exists $devices $name]} {
-            error "$path:$number: device $name is listed twice"
-        }
-        dict set devices $name [list $role $model $w $l $fingers]
-    }
-    foreach name {M1 M2 M3 M4 MB MT MN MP} {
-        if {![dict exists $devices $name]} {
-            error "$path: device $name is missing"
-        }
-    }
-    return $devices
-}
+source [file join $root lib filpair device_table.tcl]
 
 # one instance a finger, as the layout is extracted
 proc fingers {devices name d g s b {prefix ""}} {
@@ -48,7 +18,7 @@ proc fingers {devices name d g s b {prefix ""}} {
     return $lines
 }
 
-if {[catch {read_table $table} devices]} {
+if {[catch {filpair::read_device_table $table} devices]} {
     puts stderr "gain_cell_schematic: $devices"
     exit 1
 }

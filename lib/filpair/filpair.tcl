@@ -4,6 +4,7 @@ namespace eval filpair {
     variable here [file dirname [file normalize [info script]]]
     # current origin and y sense
     variable place {0 0 1}
+    variable painting 1
 }
 
 source [file join $filpair::here rules.tcl]
@@ -17,3 +18,5 @@ source [file join $filpair::here mirror_load.tcl]
 source [file join $filpair::here tail_mirror.tcl]
 source [file join $filpair::here switch_bank.tcl]
 source [file join $filpair::here mim_cap.tcl]
+source [file join $filpair::here device_table.tcl]
+source [file join $filpair::here gain_cell.tcl]

@@ -25,12 +25,27 @@ proc filpair::to_cell {rect} {
 }
 
 proc filpair::paint_rect {layer rect} {
+    variable painting
     lassign [to_cell $rect] x0 y0 x1 y1
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "filpair: empty $layer rectangle $rect"
     }
-    box values $x0 $y0 $x1 $y1
-    paint $layer
+    if {$painting} {
+        box values $x0 $y0 $x1 $y1
+        paint $layer
+    }
+}
+
+# A primitive's shapes depend on its sizes only, so a run that paints nothing gives its box.
+proc filpair::measured {body} {
+    variable painting
+    set saved $painting
+    set painting 0
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        set painting $saved
+    }
 }
 
 # Unlike paint_rect, pin takes its rectangle in um and in cell coordinates.
@@ -39,6 +54,23 @@ proc filpair::pin {name layer rect} {
     box values $x0 $y0 $x1 $y1
     label $name c $layer
     port make
+}
+
+# a net name that is not a port
+proc filpair::net_label {name layer rect} {
+    lassign [rect_units $rect] x0 y0 x1 y1
+    box values $x0 $y0 $x1 $y1
+    label $name c $layer
+}
+
+# Magic reports a GDS file that it cannot open and carries on, so the file is looked at after.
+proc filpair::write_gds {path} {
+    select top cell
+    file delete -force $path
+    gds write $path
+    if {![file exists $path] || [file size $path] == 0} {
+        error "$path was not written"
+    }
 }
 
 # rectangle helpers

@@ -183,5 +183,8 @@ proc filpair::switch_bank {args} {
     dict set result pins $pins
     dict set result bbox [rect_um [union [list [rect_units [dict get $p_ring bbox]] [rect_units [dict get $n_ring bbox]]]]]
     dict set result rings [list [dict get $p_ring ring] [dict get $n_ring ring]]
+    dict set result p_ring [dict get $p_ring bbox]
+    dict set result n_ring [dict get $n_ring bbox]
+    dict set result switches $switches
     return $result
 }
