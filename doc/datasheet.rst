@@ -59,17 +59,27 @@ matching resistor and capacitor corners, and sf and fs at 27 C, all at 1.8 V.
 Results
 -------
 
-The figures below are from the schematic (no layout parasitics yet). They were made by
-``signoff run signoff/filpair.toml`` followed by ``make datasheet``, which writes the tables
-from the run's values.csv, its report and its logs. The offset sigma is the sign-off's own
-figure over the 30 mismatch samples that it draws at tt. The mean and the extremes are taken
-from the same samples, and the table is not written when the sample count differs from the 30
-that the row states. ``make test`` writes the tables again from its own sign-off run and fails
-when the committed copy differs.
+The layout is described in doc/layout.rst. The sign-off extracts it with wire resistance and
+capacitance and simulates every bench on the extracted netlist, and the tables give those
+figures beside the schematic's. The extracted figures were made by ``signoff run
+signoff/filpair.toml`` and the schematic figures by ``make schematic-results``, which runs
+``signoff sim signoff/filpair.toml BENCH --schematic`` for each bench. ``make datasheet`` then
+writes the tables from both runs' values.csv, the sign-off's report and the runs' logs. The
+offset sigma is the sign-off's own figure over the 30 mismatch samples that it draws at tt. The
+mean and the extremes are taken from the same samples, and the table is not written when the
+sample count differs from the 30 that the row states. ``make test`` writes the tables again from
+its own runs and fails when the committed copy differs.
 
 .. include:: datasheet_tables.rst
 
-Every binding row is met at every corner on the schematic. The top gain is lowest at sf
-(39.8 dB against 30 dB), the noise and unity-gain frequency are worst at ss and 125 C, and the
-supply current is highest at ff and 125 C. The smallest gain step is from code 0 to code 1 at
-every corner.
+Every binding row is met at every corner on the extracted cell. The wiring adds 197 fF in all,
+which lowers the unity-gain frequency by 6 percent (88.3 MHz at tt against
+93.8 MHz on the schematic, worst 74.9 MHz at ss and 125 C against the limit of 20 MHz) and
+raises the noise at 1 MHz by 2 percent (worst 20.2 nV/rtHz at ss and 125 C against 40). The top
+gain moves by 0.02 dB at most and is lowest at sf (39.81 dB against 30 dB). The supply current
+is highest at ff and 125 C (103.1 uA against 250 uA). The smallest gain step is from code 0 to
+code 1 at every corner.
+
+The extracted and schematic offset spreads come from two different sets of 30 draws. A sigma
+taken from 30 samples has a relative standard error of about 1/sqrt(2 x 29), or 13 percent,
+and the two sigmas (1.276 and 1.391 mV) differ by 8 percent, within that error.

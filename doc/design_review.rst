@@ -48,7 +48,12 @@ First review
        their dummies dropped as shorted devices and no extra device. The layout check
        (checks/layout_check.py, ``make check-layout``) finds a dummy at both ends of every
        matched row, and its faults ``guard_ring_removed`` and ``dummies_removed`` are caught.
-       The gain cell's layout is not drawn yet.
+       On the drawn gain cell, the lvs check of ``signoff run signoff/filpair.toml`` matches
+       the extracted netlist with cells/gain_cell.spice uniquely, with the dummies of the pair,
+       the load and the tail row dropped as shorted devices, no extra device and no property
+       error. ``make check-layout`` passes on gain_cell (14 rows, 5 matched), and the faults
+       ``guard_ring_removed_gain_cell`` and ``dummies_removed_gain_cell`` are caught on its
+       drawing.
    * - R3
      - No binding row catches the input pair cut to half width. The top gain, bandwidth,
        noise and offset all move but stay inside their limits.
@@ -56,10 +61,12 @@ First review
      - The row-based fault stays in as a listed miss with its figures. A second fault draws
        the pair at half width against an unchanged schematic and is caught by LVS. The
        design is not weakened to catch the first.
-     - The row-based entry ``half_width_pair`` is in signoff/filpair.toml. It was not caught
-       on the schematic in ``signoff run signoff/filpair.toml``, as expected, because the worst
-       noise rose from 19.8 to 26.8 nV/rtHz against the limit of 40. It is listed in
-       signoff/pending. The layout-only entry waits for the gain cell's layout.
+     - The row-based entry ``half_width_pair`` halves the device table, so the schematic and
+       the layout shrink together. In ``signoff run signoff/filpair.toml`` it is not caught on
+       the extracted cell, as expected, because the worst noise rose from 20.2 to
+       27.1 nV/rtHz (ss_hot) against the limit of 40. It is listed in signoff/pending with
+       these figures. The layout-only entry ``half_width_layout`` is caught by the lvs check of
+       gain_cell (M1 and M2 at 16 um in the layout against 32 um in the schematic).
    * - R4
      - The sf corner fails the top gain at low supply with the first sizing (20.9 dB at
        -40 C and 1.62 V), because both the pair's headroom terms fall at once.
@@ -74,20 +81,27 @@ First review
      - medium
      - The tail fault cuts the strap from the tail drain to the pair's common source, with
        one entry on gain_top and one on ugb_top.
-     - The entries ``tail_open_gain_top`` and ``tail_open_ugb_top`` patch the schematic
-       generator. Both are caught on the schematic in ``signoff run signoff/filpair.toml``. The
-       top gain falls to 14.2 to 16.1 dB and the unity-gain frequency to 22 to 25 Hz at the
-       seven corners, with the servo balanced and no run void.
+     - The entries ``tail_open_gain_top`` and ``tail_open_ugb_top`` cut the metal-3 strap in
+       the gain cell's drawing and leave the schematic alone, so both rows are judged on the
+       extracted netlist. Both are caught in ``signoff run signoff/filpair.toml`` with the servo
+       balanced and no run void. The top gain falls to 18.1 to 19.1 dB at five corners and to
+       34.0 and 34.3 dB at ss_hot and ff_hot, and the unity-gain frequency to 31 to 547 Hz at
+       all seven. The same cut in the schematic had given 14.2 to 16.1 dB and 22 to 25 Hz.
    * - R5a
      - The servo's integrator node had no DC path, so ngspice solved the loop through gmin
        alone. With the tail strap cut, the DC solve failed at some codes and ngspice fell back
        to a transient operating point (tt, code 7: output 0.48 V against 1.18 V at x), which
        the R1 check turned into an error, so the tail faults ended in a void run and no catch.
      - medium
-     - A 1 TOhm resistor from the integrator node to ground gives the loop a DC solution.
-       Its pole and noise lie far below every figure, and the cell's figures did not move.
+     - A resistor from the integrator node to ground gives the loop a DC solution. Its pole
+       and noise lie far below every figure, and the cell's figures did not move. It was
+       1 TOhm at first and is 10 GOhm since the extracted cell with a half-width pair failed
+       its DC solve with 1 TOhm at ff_cold, sf and ss_hot. By hand, 50 mV at inn needs
+       0.55 V on the integrator, which 1 uS into 10 GOhm holds with 55 uV between out and x.
      - In ``signoff run signoff/filpair.toml`` the unchanged cell gave the same figures and
-       both tail faults were caught.
+       both tail faults were caught. Going from 1 TOhm to 10 GOhm moved no figure of the
+       extracted cell by more than 4e-5 of its value, and every run of the half-width fault
+       then balanced.
    * - R6
      - A merged device stands for all of a group's fingers, falls in another model bin and
        draws one mismatch sample, so the planning figures were off.

@@ -19,10 +19,17 @@ every row before the result, with its type, position, device count, whether it i
 its gates from left to right (``d`` for a dummy and a letter for each gate net, lettered in
 order of first appearance over the cell).
 
-``make check-layout`` builds the transistor test cells of ``cells/test_cells.tcl`` and runs the
-check on the GDS of each, and it fails if any of them fails. The capacitor cells (``mim_cap_*``)
-are left out, because they hold no transistor and the check would refuse them. ``make test``
-runs it after the unit tests and before sign-off.
+``make check-layout`` builds the transistor test cells of ``cells/test_cells.tcl`` and the gain
+cell, runs the check on the GDS of each, and fails if any of them fails. The capacitor cells
+(``mim_cap_*``) are left out, because they hold no transistor and the check would refuse them.
+``make test`` runs it after the unit tests and before sign-off. The gain cell passes with 14
+rows, of which the pair's, the load's and the tail mirror's 5 are matched.
+
+Two planted faults of signoff/filpair.toml remove the pair's guard ring and the pair's dummies
+in the library, so both the cc_pair test cells and the gain cell lose them. Each has an entry
+whose expected text names a test cell's problem and one (``guard_ring_removed_gain_cell``,
+``dummies_removed_gain_cell``) whose text names the gain cell's upper pair row, so the check is
+shown to catch both faults on the gain cell's own drawing.
 
 =========== =================================================================================
 exit status meaning

@@ -239,6 +239,10 @@ vdd          met1       n+ ring and the inverters' PMOS sources
 vss          met1       p+ ring and the inverters' NMOS sources
 ============ ========== ================================================
 
+Besides ``pins`` and ``bbox``, the dict holds ``p_ring`` and ``n_ring`` (the outer edges of the
+two rings) and ``switches`` (the switch rows as ``fet_row`` returns them, bit 0 first), which a
+caller needs to reach net a between the rows.
+
 filpair::mim_cap
 ----------------
 
@@ -275,6 +279,36 @@ bot          met3    bottom plate
 
 Returned keys: ``w`` and ``l`` as drawn, ``capm`` (the plate), ``bbox`` (the metal 3 plate's
 outer edge) and ``pins``.
+
+filpair::gain_cell
+------------------
+
+The whole gain cell, drawn from the four transistor primitives with every size read from a
+device table (doc/layout.rst gives the floorplan and the routing).
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+table       required   device table, in the format of sizing/device_table.txt
+band_gap    1.0        space between the tail mirror's ring and the switch bank's
+row_gap     1.5        space under the pair's ring and under the load's ring
+ring_width  0.34       width of every ring
+ring_gap    0.4        space from each group to its ring
+=========== ========== ==================================================================
+
+The table is read by ``filpair::read_device_table``, which the schematic generator uses too.
+It must list every device with its role, at least 0.42 um wide and 0.15 um long. M1 and M2
+must be equal, and so must M3 and M4. M1 and M3 have a multiple of 4 fingers, MB exactly 2
+and MT a multiple of 4, MB and MT share a width and length, MS0 to MS2 have 1, 2 and 4
+fingers, and MN and MP share a length. A table that breaks one of these raises an error naming
+the file and line. The cell is then placed once without painting (``filpair::measured``), so a
+table whose devices the floorplan cannot place raises an error naming the file before the
+first shape is painted.
+
+Returned keys: ``sizes`` (the options given to each primitive), ``axis``, ``bbox``, ``pins``
+(the nine ports), ``labels`` (the inner nets x and tail), ``wires`` (the x and out risers, the
+switch taps, the tail strap and the input wires) and the four primitives' own dicts (``pair``,
+``load``, ``tail``, ``bank``).
 
 Test cells
 ----------

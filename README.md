@@ -7,9 +7,11 @@ tail. A 3-bit code switches binary-weighted NMOS shunts between the mirror's dio
 output, which sets the gain from code 0 (lowest) to code 7 (the plain five-transistor stage).
 The limits that the cell must meet are in signoff/filpair.limits.toml.
 
-The gain cell's schematic (cells/gain_cell.spice) is generated from the device table and
-simulated by the testbenches at the seven corners of the specification. doc/datasheet.rst gives
-the results.
+The gain cell's schematic (cells/gain_cell.spice) is generated from the device table, and its
+layout is drawn whole from the primitives with every size read from the same table
+(doc/layout.rst). The sign-off checks the layout for DRC and LVS, extracts it with wire
+resistance and capacitance, and simulates the testbenches on the extracted netlist at the seven
+corners of the specification. doc/datasheet.rst gives the results beside the schematic's.
 
 The primitive library (lib/filpair) paints its own geometry in Magic. Each procedure checks its
 parameters, draws, and returns the bounding box and pin shapes. doc/primitives.rst describes
@@ -28,8 +30,11 @@ signoff/pending with its reason.
 `make test` first runs every generator into build/generated and fails when a committed
 generated file (the device table and the schematics) differs from its generator's output,
 naming the file and the line. It then runs the unit tests, builds the layouts, runs the layout
-check and `signoff run signoff/filpair.toml`, and last checks doc/datasheet_tables.rst against
-the tables written from that run. `make datasheet` rewrites those tables from the last run.
+check and `signoff run signoff/filpair.toml`. Last it runs the benches again on the schematic
+(`make schematic-results`, which calls `signoff sim ... --schematic` for each bench) and checks
+doc/datasheet_tables.rst against the tables written from both runs. `make datasheet` rewrites
+those tables from the last runs, and `make layout-picture` renders
+doc/figures/gain_cell_layout.png from the built GDS.
 
 A single bench can be run on its own at the typical corner with `make bench-NAME` (for example
 `make bench-ac`). The benches find the kit through `$PDK_ROOT`, and the run's output is kept in
@@ -40,12 +45,12 @@ build/bench/NAME/run.log.
 | folder | contents |
 | --- | --- |
 | lib/filpair/ | primitive library (Tcl package for Magic) |
-| cells/ | test-cell table, layout driver, schematic generators and generated schematics |
+| cells/ | test-cell table, layout drivers of the test cells and the gain cell, schematic generators and generated schematics |
 | sizing/ | sizing targets and code, and the device table it generates |
 | benches/ | ngspice testbenches (op, ac, noise, offset, cmrr), the servo and the balance check they share |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
 | checks/ | the project's own layout check of guard rings and dummies |
 | tests/ | unit tests, tests/cases/ (own inputs) and tests/faults/ (patches) |
-| doc/ | datasheet, primitive reference, sizing method, layout check and design review |
+| doc/ | datasheet, gain cell layout, primitive reference, sizing method, layout check and design review; doc/figures/ holds the layout picture and its renderer |
 
 Layouts, extraction output and logs are written under build/ and never committed.
