@@ -207,6 +207,11 @@ test sizes-narrow-inside {M1 and M2 at the smallest width} -body {
     accepted {filpair::gain_cell -table $path}
 } -result drawn
 
+test sizes-load-length {a load at another length, so its straps are not in line with the pair's} -body {
+    set path [write_table load_length [altered M3 l 0.5 M4 l 0.5]]
+    accepted {filpair::gain_cell -table $path}
+} -result drawn
+
 # tables the primitives draw but the floorplan cannot place stop before the first shape
 test place-short-tail {MT with 8 fingers, a tail row shorter than the axis} -body {
     set path [write_table short_tail [altered MT fingers 8]]

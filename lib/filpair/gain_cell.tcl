@@ -146,7 +146,6 @@ proc filpair::gain_cell_draw {p sizes} {
     set options [list -ring_width $ring_width -ring_gap $ring_gap]
     set m3_width [expr {[rule_units via2.1a] + 2 * [rule_units m3.4]}]
     set m2_width [expr {[rule_units via2.1a] + 2 * [rule_units via2.4]}]
-    set m1_width [expr {[rule_units via.1a] + 2 * [rule_units via.4a]}]
 
     # boxes at the origin
     foreach name {cc_pair mirror_load tail_mirror switch_bank} {
