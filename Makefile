@@ -64,7 +64,7 @@ datasheet: schematic-results
 check-datasheet: schematic-results
 	@mkdir -p $(FRESH)/doc
 	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) $(FRESH)/doc/datasheet_tables.rst
-	$(TCLSH) scripts/check_generated.tcl $(FRESH) doc/datasheet_tables.rst
+	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/datasheet_tables.rst
 
 # one bench at tt on the committed schematic, outside signoff
 $(BENCHES:%=bench-%): bench-%:

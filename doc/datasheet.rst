@@ -68,7 +68,11 @@ writes the tables from both runs' values.csv, the sign-off's report and the runs
 offset sigma is the sign-off's own figure over the 30 mismatch samples that it draws at tt. The
 mean and the extremes are taken from the same samples, and the table is not written when the
 sample count differs from the 30 that the row states. ``make test`` writes the tables again from
-its own runs and fails when the committed copy differs.
+its own runs and fails when the committed copy differs by more than one unit in a figure's
+last printed digit. Magic's resistance extraction wires a net's pieces in another order from
+one run to the next, and in two sign-off runs of the same commit the unity-gain frequency
+moved by up to 3 parts in 100,000 (96.8716 against 96.8686 MHz at ss_cold) while every other
+figure moved less, so the last printed digit can flip.
 
 .. include:: datasheet_tables.rst
 

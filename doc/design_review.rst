@@ -195,3 +195,45 @@ were found, and each is now a test that fails on the defect.
        its own.
      - tests/benches.test, bench-on-its-own and bench-no-kit
 
+
+Drawn gain cell
+---------------
+
+Drawing the gain cell and signing it off after extraction turned up the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - id
+     - case
+     - repair
+     - covering test
+   * - G1
+     - Magic's resistance extraction wires a net's pieces in another order from one run to
+       the next, so the extracted figures move by up to 3 parts in 100,000. The datasheet
+       check compared text and failed on a clean clone (ugb_top at ff_hot printed 77.61
+       against the committed 77.6).
+     - ``make check-datasheet`` allows one unit in each figure's last printed digit and
+       nothing more. Every word, every other number and the line count must still agree.
+     - tests/generated.test, the digit cases (one unit either way taken, two units either way
+       refused, a word, a cell or a line more refused)
+   * - G2
+     - The datasheet generator looked up the offset sigma as ``spec.offset_sigma.<netlist>``,
+       which exists only for a row held to the schematic, so it could not read a sign-off run
+       of the extracted cell.
+     - The extracted sigma is read from ``spec.offset_sigma``, and the schematic's from its
+       own ``signoff sim`` run.
+     - tests/datasheet.test, the report cases
+   * - G3
+     - Magic's ``gds write`` prints an error and carries on when it cannot open the file, so a
+       build into a missing folder exited 0 with no GDS.
+     - Both layout scripts check that the file was written and exit 1 when it was not.
+     - tests/gain_cell.test, build-unwritable
+   * - G4
+     - A device table that the primitives draw but the floorplan cannot place (a tail row
+       shorter than the cell's axis, or too narrow to pass x under its buses) was refused only
+       after most of the cell was painted.
+     - The cell is placed once without painting, and a failure there names the table before
+       the first shape.
+     - tests/gain_cell.test, the place cases

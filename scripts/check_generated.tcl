@@ -1,9 +1,55 @@
 #!/usr/bin/env tclsh
+# -last-digit lets each number differ by one unit in its last printed digit, for tables of
+# figures from Magic's resistance extraction, which wires a net's pieces in another order from
+# one run to the next and so moves a figure by a few parts in 100,000.
+set tolerant [expr {[lindex $argv 0] eq "-last-digit"}]
+if {$tolerant} {
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] < 2} {
     puts stderr "check_generated: give the fresh folder and at least one generated file"
     exit 2
 }
 set argv [lassign $argv fresh]
+
+proc decimals {number} {
+    set point [string first . $number]
+    return [expr {$point < 0 ? 0 : [string length $number] - $point - 1}]
+}
+
+proc same_line {old new} {
+    global tolerant
+    if {$old eq $new} {
+        return 1
+    }
+    if {!$tolerant} {
+        return 0
+    }
+    set before [regexp -all -inline {\S+} $old]
+    set after [regexp -all -inline {\S+} $new]
+    if {[llength $before] != [llength $after]} {
+        return 0
+    }
+    foreach a $before b $after {
+        if {$a eq $b} {
+            continue
+        }
+
+        # table rules follow the widest cell
+        if {[regexp {^=+$} $a] && [regexp {^=+$} $b]} {
+            continue
+        }
+        set number {^-?[0-9]+(\.[0-9]+)?$}
+        if {![regexp $number $a] || ![regexp $number $b]} {
+            return 0
+        }
+        set unit [expr {10.0 ** -max([decimals $a], [decimals $b])}]
+        if {abs($a - $b) > $unit * (1 + 1e-9)} {
+            return 0
+        }
+    }
+    return 1
+}
 
 proc slurp {path} {
     set f [open $path]
@@ -32,11 +78,20 @@ foreach path $argv {
         continue
     }
     set number 0
+    set differs 0
     foreach old $committed new $generated {
         incr number
-        if {$old ne $new} {
+        if {[llength $committed] != [llength $generated] && $number > min([llength $committed], [llength $generated])} {
+            set differs 1
             break
         }
+        if {![same_line $old $new]} {
+            set differs 1
+            break
+        }
+    }
+    if {!$differs} {
+        continue
     }
     puts stderr "check_generated: $path differs from its generator's output at line $number"
     puts stderr "  committed: $old"

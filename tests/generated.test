@@ -22,7 +22,7 @@ proc spit {path text} {
 }
 
 # the check on a made-up pair of folders
-proc compare {name committed generated} {
+proc compare {name committed generated {option ""}} {
     global work check
     set folder [file join $work $name]
     file mkdir [file join $folder fresh]
@@ -32,7 +32,7 @@ proc compare {name committed generated} {
     dict for {path text} $generated {
         spit [file join $folder fresh $path] $text
     }
-    set failed [catch {exec sh -c "cd [list $folder] && tclsh [list $check] fresh [join [dict keys [dict merge $committed $generated]]]" 2>@1} output]
+    set failed [catch {exec sh -c "cd [list $folder] && tclsh [list $check] $option fresh [join [dict keys [dict merge $committed $generated]]]" 2>@1} output]
     return [list $failed $output]
 }
 
@@ -62,6 +62,46 @@ test not-committed {a fresh file that is not committed} -body {
 test no-files {no file named} -body {
     list [catch {exec tclsh $check fresh 2>@1} output] [string match {*at least one generated file*} $output]
 } -result {1 1}
+
+# tables of figures: one unit in the last printed digit is taken, and nothing more
+set table "=== =====\nrow value\n=== =====\ngain 77.60\n=== =====\n"
+proc table_with {value {rule =====}} {
+    return "=== $rule\nrow value\n=== $rule\ngain $value\n=== $rule\n"
+}
+test digit-exact {the same table with the option} -body {
+    lindex [compare digit_exact [list t.rst $table] [list t.rst $table] -last-digit] 0
+} -result 0
+test digit-one-up {the fresh figure one unit higher} -body {
+    lindex [compare digit_up [list t.rst $table] [list t.rst [table_with 77.61]] -last-digit] 0
+} -result 0
+test digit-one-down {the fresh figure one unit lower} -body {
+    lindex [compare digit_down [list t.rst [table_with 77.61]] [list t.rst $table] -last-digit] 0
+} -result 0
+test digit-two-up {the fresh figure two units higher} -body {
+    lassign [compare digit_two_up [list t.rst $table] [list t.rst [table_with 77.62]] -last-digit] failed output
+    list $failed [regexp -line {^check_generated: t.rst differs .* at line 4$} $output]
+} -result {1 1}
+test digit-two-down {the fresh figure two units lower} -body {
+    lindex [compare digit_two_down [list t.rst [table_with 77.62]] [list t.rst $table] -last-digit] 0
+} -result 1
+test digit-trimmed {a figure printed without its trailing zero} -body {
+    lindex [compare digit_trimmed [list t.rst [table_with 41 ==]] [list t.rst [table_with 41.01]] -last-digit] 0
+} -result 0
+test digit-trimmed-past {a trimmed figure two units off} -body {
+    lindex [compare digit_trimmed_past [list t.rst [table_with 41 ==]] [list t.rst [table_with 41.02]] -last-digit] 0
+} -result 1
+test digit-word {a changed word is never taken} -body {
+    lindex [compare digit_word [list t.rst $table] [list t.rst [string map {gain loss} $table]] -last-digit] 0
+} -result 1
+test digit-extra-cell {a line with one more cell} -body {
+    lindex [compare digit_cell [list t.rst $table] [list t.rst [string map {77.60 {77.60 1}} $table]] -last-digit] 0
+} -result 1
+test digit-extra-line {a table one line longer} -body {
+    lindex [compare digit_line [list t.rst $table] [list t.rst "$table\n"] -last-digit] 0
+} -result 1
+test digit-without-option {one unit off without the option} -body {
+    lindex [compare digit_strict [list t.rst $table] [list t.rst [table_with 77.61]]] 0
+} -result 1
 
 # make check-generated on a copy of the project whose switch length was edited in the schematic
 test stale-schematic {the four XMS2 lines of the gain cell schematic at l=3} -body {

@@ -32,8 +32,9 @@ generated file (the device table and the schematics) differs from its generator'
 naming the file and the line. It then runs the unit tests, builds the layouts, runs the layout
 check and `signoff run signoff/filpair.toml`. Last it runs the benches again on the schematic
 (`make schematic-results`, which calls `signoff sim ... --schematic` for each bench) and checks
-doc/datasheet_tables.rst against the tables written from both runs. `make datasheet` rewrites
-those tables from the last runs, and `make layout-picture` renders
+doc/datasheet_tables.rst against the tables written from both runs, allowing one unit in each
+figure's last printed digit because the extraction moves the figures slightly from run to run.
+`make datasheet` rewrites those tables from the last runs, and `make layout-picture` renders
 doc/figures/gain_cell_layout.png from the built GDS.
 
 A single bench can be run on its own at the typical corner with `make bench-NAME` (for example
