@@ -21,7 +21,10 @@ mode, with the kit's layer colours (``make layout-picture``).
 Floorplan
 ---------
 
-The cell's vertical axis runs through the middle of the bottom band. The pair and the load are
+Places and lengths in this document are those of the drawing that ``make
+build/gds/gain_cell.gds`` makes from the committed device table, in um, with the lower-left
+corner of the rings at the origin. The cell's vertical axis runs through the middle of the
+bottom band. The pair and the load are
 centred on it, one above the other, and the tail mirror and the switch bank share the bottom
 band.
 
