@@ -12,13 +12,14 @@ LIB   := $(wildcard lib/filpair/*.tcl)
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
 # committed files that a generator writes, and the run folders it writes them from
-GENERATED := sizing/device_table.txt cells/gain_cell.spice $(CELLS:%=cells/%.spice)
+GENERATED := sizing/device_table.txt cells/gain_cell.spice $(CELLS:%=cells/%.spice) \
+	tests/cases/code_register.vec
 FRESH     := build/generated
 SIGNOFF_RUN := build/signoff/filpair
 # benches run again on the schematic, for the datasheet's comparison with the extracted cell
 SCHEMATIC_BENCHES := op ac noise offset cmrr
 
-.PHONY: all layouts schematics sizing test unit check-layout check-generated check-datasheet \
+.PHONY: all layouts schematics sizing test unit check-layout check-generated check-datasheet check-register \
 	datasheet schematic-results layout-picture signoff pending clean $(BENCHES:%=bench-%)
 
 all: sizing schematics layouts
@@ -48,6 +49,7 @@ check-generated:
 	@mkdir -p $(FRESH)/cells
 	$(TCLSH) sizing/sizing.tcl $(FRESH) > /dev/null
 	$(TCLSH) cells/schematics.tcl $(FRESH)/cells
+	$(TCLSH) tests/cases/code_register_vectors.tcl $(FRESH)/tests/cases/code_register.vec
 	$(TCLSH) scripts/check_generated.tcl $(FRESH) $(GENERATED)
 
 schematic-results:
@@ -81,6 +83,10 @@ layout-picture: build/gds/gain_cell.gds
 unit:
 	$(TCLSH) tests/all.tcl
 
+# the register in Yosys, Icarus and XSPICE against one vector file
+check-register:
+	$(TCLSH) checks/register_check.tcl -vectors tests/cases/code_register.vec -work build/register
+
 check-layout: $(CHECKED)
 	@test -n "$(CHECKED)" || (echo "check-layout: no test cells"; exit 1)
 	@status=0; for gds in $(CHECKED); do $(PYTHON_EXE) checks/layout_check.py $$gds || status=1; done; exit $$status
@@ -88,7 +94,7 @@ check-layout: $(CHECKED)
 signoff: layouts
 	signoff run signoff/filpair.toml
 
-test: check-generated unit layouts check-layout
+test: check-generated unit check-register layouts check-layout
 	signoff run signoff/filpair.toml
 	$(MAKE) check-datasheet
 
