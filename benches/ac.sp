@@ -5,6 +5,7 @@ gain cell open-loop gain at every code and unity-gain frequency at the top code
 .include ../cells/gain_cell.spice
 .param acn=0
 .include servo.inc
+.include code_pins.inc
 vinp inp 0 dc {vcm} ac 1
 
 .control

@@ -5,6 +5,7 @@ gain cell common-mode rejection at 1 kHz, top code
 .include ../cells/gain_cell.spice
 .param acn=0
 .include servo.inc
+.include code_pins.inc
 vinp inp 0 dc {vcm} ac 1
 
 .control

@@ -5,6 +5,7 @@ gain cell input-referred noise density at 1 MHz, top code
 .include ../cells/gain_cell.spice
 .param acn=0
 .include servo.inc
+.include code_pins.inc
 vinp inp 0 dc {vcm} ac 1
 
 .control

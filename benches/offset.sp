@@ -5,6 +5,7 @@ gain cell input offset voltage, one mismatch sample a run
 .include ../cells/gain_cell.spice
 .param mc_mm_switch=1 acn=0
 .include servo.inc
+.include code_pins.inc
 vinp inp 0 {vcm}
 
 .control

@@ -5,6 +5,7 @@ gain cell operating point and supply current at the top code
 .include ../cells/gain_cell.spice
 .param acn=0
 .include servo.inc
+.include code_pins.inc
 vinp inp 0 {vcm}
 
 .control

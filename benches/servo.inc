@@ -1,10 +1,7 @@
-.param vcm=0.85 c0=1 c1=1 c2=1 servo_start=0
+.param vcm=0.85 servo_start=0
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
-vc0 code0 0 {c0*vdd}
-vc1 code1 0 {c1*vdd}
-vc2 code2 0 {c2*vdd}
 xdut inp inn out ibias code0 code1 code2 vdd 0 gain_cell
 cl out 0 {cload}
 

@@ -95,7 +95,8 @@ proc bench_case {bench name edits} {
     spit [file join $work $name.inc] $servo
     set deck [string map [list \
         ../cells/gain_cell.spice [file join $root cells gain_cell.spice] \
-        "servo.inc" [file join $work $name.inc]] $deck]
+        "servo.inc" [file join $work $name.inc] \
+        "code_pins.inc" [file join $root benches code_pins.inc]] $deck]
     spit [file join $work $name.sp] $deck
     set failed [catch {exec sh -c "cd $work && ngspice -b $name.sp" 2>@1} output]
     spit [file join $work $name.log] $output

@@ -25,6 +25,7 @@ set lines [list \
     ".include $root/cells/gain_cell.spice" \
     ".param vdd=1.8 cload=1p acn=0" \
     ".include $root/benches/servo.inc" \
+    ".include $root/benches/code_pins.inc" \
     "vinp inp 0 dc {vcm} ac 1" \
     ".control"]
 for {set code 0} {$code < 8} {incr code} {
