@@ -62,11 +62,13 @@ schematic-results:
 
 datasheet: schematic-results
 	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) doc/datasheet_tables.rst
+	$(TCLSH) doc/cosim_tables.tcl $(SIGNOFF_RUN) doc/cosim_tables.rst
 
 check-datasheet: schematic-results
 	@mkdir -p $(FRESH)/doc
 	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) $(FRESH)/doc/datasheet_tables.rst
-	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/datasheet_tables.rst
+	$(TCLSH) doc/cosim_tables.tcl $(SIGNOFF_RUN) $(FRESH)/doc/cosim_tables.rst
+	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/datasheet_tables.rst doc/cosim_tables.rst
 
 # one bench at tt on the committed schematic, outside signoff
 $(BENCHES:%=bench-%): bench-%:

@@ -25,6 +25,9 @@ vss       supply    ground and substrate
 
 The subcircuit port order is ``inp inn out ibias code0 code1 code2 vdd vss``.
 
+The code pins are meant to be driven by the code register (doc/code_register.rst), which
+resets to code 0, the lowest gain.
+
 Devices
 -------
 

@@ -14,107 +14,10 @@ set rows {gain_top gain_range noise_top ugb_top supply_current cmrr gain_step}
 # bench that measures each row, and so the schematic folder that holds it
 set benches {gain_top ac gain_range ac noise_top noise ugb_top ac supply_current op cmrr cmrr gain_step ac}
 
+# the shared fail follows gain_figures.tcl, so that it replaces the post script's own
 source [file join $root benches gain_figures.tcl]
-
-proc fail {message} {
-    puts stderr "datasheet_tables: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path} f]} {
-        fail "cannot read $path"
-    }
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc figure {text name path} {
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-        fail "no $name in $path"
-    }
-    return $value
-}
-
-proc table {header rows} {
-    set widths [lmap column $header {string length $column}]
-    foreach row $rows {
-        set i 0
-        foreach cell $row {
-            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
-            incr i
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] " "]
-    set lines [list $rule]
-    lappend lines [string trimright [join [lmap cell $header width $widths {format %-*s $width $cell}] " "]] $rule
-    foreach row $rows {
-        lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] " "]]
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
-proc heading {title} {
-    return "$title\n[string repeat ~ [string length $title]]\n\n"
-}
-
-proc series {items} {
-    if {[llength $items] < 2} {
-        return [join $items]
-    }
-    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
-}
-
-# csv::split accepts a stray or unclosed quote, so each record is held to the grammar first
-proc csv_fields {line} {
-    set field {(?:"(?:[^"]|"")*"|[^",]*)}
-    if {![regexp "^${field}(?:,${field})*\$" $line]} {
-        error "not a CSV record"
-    }
-    return [csv::split $line]
-}
-
-proc read_values {path} {
-    set lines [split [string trimright [slurp $path] \n] \n]
-    set header {row where value unit netlist}
-    if {[catch {csv_fields [lindex $lines 0]} fields] || $fields ne $header} {
-        fail "$path:1: expected the header [join $header ,]"
-    }
-    set values {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {csv_fields $line} fields] || [llength $fields] != 5} {
-            fail "$path:$number: expected five fields, got \"$line\""
-        }
-        lassign $fields row where value unit netlist
-        if {![string is double -strict $value]} {
-            fail "$path:$number: value of $row at $where is not a number: \"$value\""
-        }
-        if {[dict exists $values $row $where]} {
-            fail "$path:$number: $row at $where is given twice"
-        }
-        dict set values $row $where [dict create value $value unit $unit netlist $netlist]
-    }
-    return $values
-}
-
-# values.csv marks each record with the netlist it was simulated on (layout or schematic)
-proc record {values path row where netlist} {
-    if {![dict exists $values $row]} {
-        fail "$path: no $row row"
-    }
-    if {![dict exists $values $row $where]} {
-        fail "$path: no $row at $where"
-    }
-    set record [dict get $values $row $where]
-    if {[dict get $record netlist] ne $netlist} {
-        fail "$path: $row at $where was simulated on the [dict get $record netlist] netlist, not the $netlist"
-    }
-    return $record
-}
+set tool datasheet_tables
+source [file join $root doc tables.tcl]
 
 # samples = N of the offset_sigma row in the limits file
 proc stated_samples {path} {
@@ -186,7 +89,7 @@ proc spread {spec samples sigma source} {
 }
 
 proc report_figure {report path key} {
-    if {![dict exists $report figures $key] || ![string is double -strict [dict get $report figures $key]]} {
+    if {![dict exists $report figures $key] || ![is_number [dict get $report figures $key]]} {
         fail "$path: no figure $key"
     }
     return [dict get $report figures $key]

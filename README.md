@@ -19,8 +19,8 @@ them.
 
 ## Set-up
 
-A machine with Magic 8.3, netgen, ngspice 45, KLayout, the sky130A kit under `$PDK_ROOT` and the
-`signoff` command is needed. `signoff` is the project's sign-off tool: only a run whose last
+A machine with Magic 8.3, netgen, ngspice 45, KLayout, Icarus Verilog, Yosys, the sky130A kit
+under `$PDK_ROOT` and the `signoff` command is needed. `signoff` is the project's sign-off tool: only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending with its reason.
 
@@ -28,18 +28,33 @@ signoff/pending with its reason.
     make test     # the whole test, as CI runs it (below)
 
 `make test` first runs every generator into build/generated and fails when a committed
-generated file (the device table and the schematics) differs from its generator's output,
-naming the file and the line. It then runs the unit tests, builds the layouts, runs the layout
-check and `signoff run signoff/filpair.toml`. Last it runs the benches again on the schematic
-(`make schematic-results`, which calls `signoff sim ... --schematic` for each bench) and checks
-doc/datasheet_tables.rst against the tables written from both runs, allowing one unit in each
-figure's last printed digit because the extraction moves the figures slightly from run to run.
+generated file (the device table, the schematics and the code register's vector file) differs
+from its generator's output, naming the file and the line. It then runs the unit tests, the
+code register check (`make check-register`, below), builds the layouts, runs the layout check
+and `signoff run signoff/filpair.toml`. Last it runs the benches again on the schematic
+(`make schematic-results`, which calls `signoff sim ... --schematic` for the op, ac, noise,
+offset and cmrr benches) and checks doc/datasheet_tables.rst and doc/cosim_tables.rst against
+the tables written from the runs, allowing one unit in each figure's last printed digit because
+the extraction moves the figures slightly from run to run.
 `make datasheet` rewrites those tables from the last runs, and `make layout-picture` renders
 doc/figures/gain_cell_layout.png from the built GDS.
 
 A single bench can be run on its own at the typical corner with `make bench-NAME` (for example
 `make bench-ac`). The benches find the kit through `$PDK_ROOT`, and the run's output is kept in
 build/bench/NAME/run.log.
+
+## Code register
+
+The 3-bit gain code is held by a register outside the drawn cell (doc/code_register.rst). It is
+written once in Verilog (rtl/code_register.v) and modelled for ngspice with XSPICE digital code
+models (benches/code_register.inc). XSPICE is used rather than d_cosim with a Verilator build
+because it needs no compiled object to build and install: the register is three flip-flops and
+their load multiplexers, ngspice 45 carries the code models, and the equivalence check holds the
+model to the Verilog. `make check-register` synthesises the Verilog in Yosys and fails on an
+inferred latch, runs the Icarus testbench (rtl/code_register_tb.v) and the XSPICE model on the
+vector file tests/cases/code_register.vec, and fails when either output sequence departs from
+the file's expected column or from the other. The co-simulation bench (benches/cosim.sp) lets
+the XSPICE register clock the extracted cell through its eight codes.
 
 ## Layout
 
@@ -48,10 +63,11 @@ build/bench/NAME/run.log.
 | lib/filpair/ | primitive library (Tcl package for Magic) |
 | cells/ | test-cell table, layout drivers of the test cells and the gain cell, schematic generators and generated schematics |
 | sizing/ | sizing targets and code, and the device table it generates |
-| benches/ | ngspice testbenches (op, ac, noise, offset, cmrr), the servo and the balance check they share |
+| benches/ | ngspice testbenches (op, ac, noise, offset, cmrr, cosim), the servo, code pins and balance check they share, and the XSPICE code register |
+| rtl/ | the code register in Verilog and its Icarus testbench |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| checks/ | the project's own layout check of guard rings and dummies |
+| checks/ | the project's own layout check of guard rings and dummies, and the code register check |
 | tests/ | unit tests, tests/cases/ (own inputs) and tests/faults/ (patches) |
-| doc/ | datasheet, gain cell layout, primitive reference, sizing method, layout check and design review; doc/figures/ holds the layout picture and its renderer |
+| doc/ | datasheet, gain cell layout, code register, primitive reference, sizing method, layout check and design review; doc/figures/ holds the layout picture and its renderer |
 
 Layouts, extraction output and logs are written under build/ and never committed.
