@@ -269,10 +269,9 @@ if {[info script] eq $argv0} {
             }]]]
             puts "ngspice: [expr {[llength $cycles] - $failed}] passed, $failed failed"
         }
-        if {[llength $icarus]} {
-            lappend problems {*}[judge icarus $cycles $icarus ${-vectors}]
-        }
-        if {[llength $ngspice]} {
+        # a side that ran but recorded no cycles is judged too, and fails on the count
+        lappend problems {*}[judge icarus $cycles $icarus ${-vectors}]
+        if {![llength $found]} {
             lappend problems {*}[judge ngspice $cycles $ngspice ${-vectors}]
         }
         if {[llength $icarus] && [llength $ngspice] && $icarus ne $ngspice} {

@@ -241,6 +241,16 @@ test check-synchronous-reset {a reset that waits for the clock fails before the 
     lassign [run_check sync -rtl [file join $root tests cases code_register_sync_reset.v]] status output
     list $status [regexp {icarus: \S+code_register.vec:\d+: code \d+ before the edge under reset, expected 000} $output]
 } -result {1 1}
+test check-silent-testbench {a testbench that prints its count but no cycle lines fails} -body {
+    set bench [slurp [file join $root rtl code_register_tb.v]]
+    set line {            $display("cycle %0d line %0d before %b after %b expected %b", cycles, number, held, loaded, expected);}
+    if {[string first $line $bench] < 0} {
+        error "the cycle line is not in the testbench"
+    }
+    set silent [case_file silent_tb.v [string map [list $line ""] $bench]]
+    lassign [run_check silent -bench $silent] status output
+    list $status [regexp {icarus: 77 passed, 0 failed} $output] [regexp {icarus: 0 cycles recorded for 77} $output]
+} -result {1 1 1}
 test check-model-missing {a missing ngspice model fails} -body {
     lassign [run_check nomodel -model [file join $work absent.inc]] status output
     list $status [regexp {the model \S+absent.inc cannot be read} $output]
