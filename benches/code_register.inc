@@ -1,5 +1,4 @@
 * gain code register in XSPICE digital models, the behaviour of rtl/code_register.v
-* ports: clk rst_n load data0 data1 data2 code0 code1 code2, with 1.8 V logic levels from {vdd}
 
 .subckt code_register clk rst_n load data0 data1 data2 code0 code1 code2
 aadc [clk rst_n load data0 data1 data2] [dclk drst_n dload ddata0 ddata1 ddata2] register_adc

@@ -35,7 +35,7 @@ high         no rising edge   any    unchanged
 ============ ================ ====== =========================
 
 The reset code is 000, the lowest gain of the cell (9.7 dB at ff_cold to 18.5 dB at ss_hot on
-the extracted netlist, doc/datasheet.rst). A following stage then sees the smallest signal
+the extracted netlist in ``signoff run signoff/filpair.toml``, doc/datasheet.rst). A following stage then sees the smallest signal
 until a code has been loaded.
 
 In the XSPICE model each bit is a d_dff whose reset input is driven by the inverted rst_n, and
@@ -149,9 +149,9 @@ last window, when a code bit, an amplitude or an ac gain cannot be measured, whe
 output amplitude is below 100 uV, or when the register has not loaded each code exactly once.
 The floor is set for accuracy, not only to catch a dead output. With the input cut to 21.2 uV,
 so that code 0 swings just over 100 uV, the schematic at tt still reads within 0.005 dB at every
-code (tests/cosim.test). In an earlier run with the input at 2.12 uV, about 10 uV out at code 0,
-code 2 read 0.43 dB off, and that run is not repeated by CI. The lowest output in the sign-off
-runs is 0.31 mV (code 0 at ff_cold).
+code (the floor-over run of tests/cosim.test). In an earlier run with the input at 2.12 uV, about 10 uV out at code 0,
+code 2 read 0.43 dB off, and that run is not repeated by CI. The lowest output in
+``signoff run signoff/filpair.toml`` is 0.31 mV (code 0 at ff_cold).
 
 The bench is tested on the schematic at tt in tests/cosim.test. There, the top code's output
 amplitude is compared with the ac gain times the 100 uV input to 1 percent, and the codes
@@ -164,8 +164,9 @@ Results
 -------
 
 The register passes ``make check-register`` on the committed vector file, with 77 of 77 cycles
-passing on each side. On the extracted cell the largest difference between the register-driven
-transient gain and the ac gain is 0.0066 dB at ff_cold, against the 0.5 dB of cosim_match.
+passing on each side. In ``signoff run signoff/filpair.toml`` on the extracted cell, the largest
+difference between the register-driven transient gain and the ac gain is 0.0066 dB at ff_cold,
+against the 0.5 dB of cosim_match.
 
 .. include:: cosim_tables.rst
 

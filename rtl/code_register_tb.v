@@ -1,4 +1,3 @@
-// reads one cycle a line from +vectors=FILE: reset load data expected
 `timescale 1ns / 1ps
 
 module code_register_tb;
