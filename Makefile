@@ -2,6 +2,7 @@ MAGIC      ?= magic
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH      ?= tclsh
 NGSPICE    ?= ngspice
+OPENVAF    ?= openvaf
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS := $(shell $(TCLSH) scripts/cell_names.tcl)
@@ -13,16 +14,17 @@ BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
 # committed files that a generator writes, and the run folders it writes them from
 GENERATED := sizing/device_table.txt cells/gain_cell.spice $(CELLS:%=cells/%.spice) \
-	tests/cases/code_register.vec
+	tests/cases/code_register.vec models/gain_cell.va models/gain_cell.spice
 FRESH     := build/generated
 SIGNOFF_RUN := build/signoff/filpair
 # benches run again on the schematic, for the datasheet's comparison with the extracted cell
 SCHEMATIC_BENCHES := op ac noise offset cmrr
 
 .PHONY: all layouts schematics sizing test unit check-layout check-generated check-datasheet check-register \
-	datasheet schematic-results layout-picture signoff pending clean $(BENCHES:%=bench-%)
+	check-symbol check-model datasheet schematic-results layout-picture signoff pending clean lef model \
+	model-figures $(BENCHES:%=bench-%)
 
-all: sizing schematics layouts
+all: sizing schematics layouts build/lef/gain_cell.lef build/models/gain_cell.osdi
 
 layouts: $(GDS)
 
@@ -37,8 +39,30 @@ build/gds/gain_cell.gds: $(LIB) sizing/device_table.txt cells/gain_cell_layout.t
 	GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_layout.tcl > build/log/gain_cell.log 2>&1 || (tail -20 build/log/gain_cell.log; exit 1)
 	@test -s $@
 
+build/lef/gain_cell.lef: build/gds/gain_cell.gds cells/gain_cell_lef.tcl cells/gain_cell.spice
+	@mkdir -p build/lef build/log
+	GDS=$< LEF=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_lef.tcl > build/log/gain_cell_lef.log 2>&1 || (tail -20 build/log/gain_cell_lef.log; exit 1)
+	@test -s $@
+
+# the committed LEF, which signoff's rebuilt check holds against build/lef
+lef: build/lef/gain_cell.lef
+	@mkdir -p lef
+	cp $< lef/gain_cell.lef
+
 schematics:
 	$(TCLSH) cells/schematics.tcl
+
+# the behavioural model: figures from the sign-off run, then the model from the figures
+model-figures:
+	$(TCLSH) models/gain_cell_model.tcl figures $(SIGNOFF_RUN) models/gain_cell_extracted.txt
+
+model:
+	$(TCLSH) models/gain_cell_model.tcl model models/gain_cell_extracted.txt models
+
+build/models/gain_cell.osdi: models/gain_cell.va
+	@mkdir -p build/models
+	$(OPENVAF) $< -o $@ > build/models/openvaf.log 2>&1 || (cat build/models/openvaf.log; exit 1)
+	@test -s $@
 
 sizing:
 	$(TCLSH) sizing/sizing.tcl
@@ -50,6 +74,7 @@ check-generated:
 	$(TCLSH) sizing/sizing.tcl $(FRESH) > /dev/null
 	$(TCLSH) cells/schematics.tcl $(FRESH)/cells
 	$(TCLSH) tests/cases/code_register_vectors.tcl $(FRESH)/tests/cases/code_register.vec
+	$(TCLSH) models/gain_cell_model.tcl model models/gain_cell_extracted.txt $(FRESH)/models
 	$(TCLSH) scripts/check_generated.tcl $(FRESH) $(GENERATED)
 
 schematic-results:
@@ -63,12 +88,16 @@ schematic-results:
 datasheet: schematic-results
 	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) doc/datasheet_tables.rst
 	$(TCLSH) doc/cosim_tables.tcl $(SIGNOFF_RUN) doc/cosim_tables.rst
+	$(TCLSH) checks/model_check.tcl -table doc/model_tables.rst > /dev/null
 
+# the committed tables and model figures against the sign-off run just made
 check-datasheet: schematic-results
-	@mkdir -p $(FRESH)/doc
+	@mkdir -p $(FRESH)/doc $(FRESH)/models
 	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) $(FRESH)/doc/datasheet_tables.rst
 	$(TCLSH) doc/cosim_tables.tcl $(SIGNOFF_RUN) $(FRESH)/doc/cosim_tables.rst
-	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/datasheet_tables.rst doc/cosim_tables.rst
+	$(TCLSH) models/gain_cell_model.tcl figures $(SIGNOFF_RUN) $(FRESH)/models/gain_cell_extracted.txt
+	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/datasheet_tables.rst doc/cosim_tables.rst \
+		models/gain_cell_extracted.txt
 
 # one bench at tt on the committed schematic, outside signoff
 $(BENCHES:%=bench-%): bench-%:
@@ -89,14 +118,24 @@ unit:
 check-register:
 	$(TCLSH) checks/register_check.tcl -vectors tests/cases/code_register.vec -work build/register
 
+# the gain cell's xschem symbol against its subcircuit, in the symbol and in the testbench netlist
+check-symbol:
+	$(TCLSH) checks/symbol_check.tcl
+
 check-layout: $(CHECKED)
 	@test -n "$(CHECKED)" || (echo "check-layout: no test cells"; exit 1)
 	@status=0; for gds in $(CHECKED); do $(PYTHON_EXE) checks/layout_check.py $$gds || status=1; done; exit $$status
 
-signoff: layouts
+# the behavioural model against the extracted cell's committed tt figures
+check-model:
+	@mkdir -p $(FRESH)/doc
+	$(TCLSH) checks/model_check.tcl -table $(FRESH)/doc/model_tables.rst
+	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/model_tables.rst
+
+signoff: layouts build/lef/gain_cell.lef
 	signoff run signoff/filpair.toml
 
-test: check-generated unit check-register layouts check-layout
+test: check-generated unit check-register check-symbol check-model layouts check-layout build/lef/gain_cell.lef
 	signoff run signoff/filpair.toml
 	$(MAKE) check-datasheet
 

@@ -1,4 +1,4 @@
-gain cell operating point and supply current at the top code
+gain cell operating point, supply current and pin voltages at the top code
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 * typical supply and load for a run on its own, which signoff overrides after the deck
 .param vdd=1.8 cload=1p
@@ -14,6 +14,10 @@ op
 source $ROOT/benches/balance_check.ctl
 let idd = -i(vdd) * 1e6
 echo "idd_ua = $&idd"
+let vout = v(out)
+let vbias = v(ibias)
+echo "vout_v = $&vout"
+echo "vbias_v = $&vbias"
 quit 0
 .endc
 .end

@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# the code register's own check: Yosys synthesis without latches, the Icarus testbench and the
-# XSPICE model on one vector file, each sequence held against the expected column and the other
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts options.tcl]
 
 set period 100e-9
 
@@ -227,14 +226,8 @@ proc run_ngspice {cycles model work} {
 if {[info script] eq $argv0} {
     set options [dict create -vectors tests/cases/code_register.vec -rtl rtl/code_register.v \
         -bench rtl/code_register_tb.v -model benches/code_register.inc -work build/register]
-    if {[llength $argv] % 2} {
-        fail "options come in pairs: [join [dict keys $options] {, }]"
-    }
-    foreach {name value} $argv {
-        if {![dict exists $options $name]} {
-            fail "unknown option $name"
-        }
-        dict set options $name $value
+    if {[catch {parse_options $options $argv} options]} {
+        fail $options
     }
     dict with options {}
     file delete -force ${-work}

@@ -90,3 +90,78 @@ code 1 at every corner.
 The extracted and schematic offset spreads come from two different sets of 30 draws. A sigma
 taken from 30 samples has a relative standard error of about 1/sqrt(2 x 29), or 13 percent,
 and the two sigmas (1.276 and 1.391 mV) differ by 8 percent, within that error.
+
+Views
+-----
+
+Beside the layout and the schematic, the cell comes as an xschem symbol, a LEF abstract and a
+behavioural model.
+
+========= =============================== ================================= =================================
+view      file                            made by                           checked by
+========= =============================== ================================= =================================
+symbol    views/gain_cell.sym             drawn in xschem, and placed with  ``make check-symbol``
+                                          the bench's sources in
+                                          views/gain_cell_tb.sch
+LEF       lef/gain_cell.lef               ``make lef``, Magic ``lef write`` the sign-off's lef and rebuilt
+                                          from the built GDS                checks
+model     models/gain_cell.va and         ``make model-figures`` and        ``make check-model``
+          models/gain_cell.spice          ``make model``, from the
+                                          sign-off run at tt
+========= =============================== ================================= =================================
+
+The symbol check netlists the testbench with xschem in batch and holds both the symbol's pins
+and the netlisted instance to the port order of cells/gain_cell.spice, and the pin directions
+to its ``*.PININFO`` line. The symbol carries ``spice_primitive=true``, so the netlist holds
+only the instance line and cells/gain_cell.spice (or the model's subcircuit) is included
+beside it.
+
+The LEF is written from the GDS that the sign-off checks. Each pin takes its direction from the
+``*.PININFO`` line. vdd is USE POWER and vss USE GROUND, the code pins are USE SIGNAL and the
+other pins USE ANALOG. Magic writes every piece of a port's net under its PIN, from li1 up, and
+the rest of the metal as obstructions. The edge pins meant for routing are those listed in
+doc/layout.rst. The sign-off's lef check holds the LEF to the layout (size, each pin on its own
+net, no metal outside a PIN or an obstruction), and its rebuilt check fails when the committed
+file differs from build/lef/gain_cell.lef.
+
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+models/gain_cell.va is a Verilog-A model with the cell's ports. A differential transconductance
+drives the output against an output conductance, both taken at each of the eight codes, so the
+DC gain at each code is the extracted cell's. One output capacitance beside the load sets the
+pole, fitted so that the unity-gain frequency at the top code matches with the 1 pF load. The
+drive saturates at the tail current, the output is clamped at the rails, and the supply draws
+the cell's current without the bias reference. The input-referred noise has a white part and a
+1/f part, fitted to the densities at 1 kHz and 1 MHz at the top code, and is applied at every
+code. Outside the input common-mode limits the transconductance falls, and at each limit the
+gain is 1 dB down, as in the icmr bench. The ibias pin is a diode to vss that settles at the
+extracted pin voltage with the 10 uA reference, and the currents follow the bias current
+(the tail and the output conductance in proportion, the transconductance as its square root).
+The code bits switch at half the supply.
+
+The parameters are written by models/gain_cell_model.tcl in two steps. ``make model-figures``
+reads the extracted cell's tt figures from the sign-off run (the op, ac, gm, noise and icmr
+benches) into models/gain_cell_extracted.txt, and ``make model`` writes models/gain_cell.va
+and models/gain_cell.spice from that file. ``make test`` rewrites the figures from its own
+sign-off run and fails when the committed file differs by more than one unit in a last printed
+digit, and it fails when the committed model is not what the generator writes from the
+committed figures. OpenVAF compiles the model to build/models/gain_cell.osdi in ``make``.
+
+To simulate with the model in ngspice, load the compiled model in .spiceinit
+(``osdi build/models/gain_cell.osdi``) and include models/gain_cell.spice in place of
+cells/gain_cell.spice. The subcircuit also holds a node x at the extracted output level, so the
+benches' servo balances the model as it balances the cell.
+
+``make check-model`` runs the op, ac, gm, noise and icmr benches on the model at the
+conditions of the figures (tt, 1.8 V, 27 C, 1 pF) and compares each figure with the extracted
+cell's. The table is written by the check from models/gain_cell_extracted.txt and its own runs,
+and ``make test`` fails when the committed copy differs by more than one unit in a last
+printed digit.
+
+.. include:: model_tables.rst
+
+The model is fitted and checked at tt only. It has no offset, no input capacitance, no second
+pole (the mirror pole is folded into the output capacitance), no temperature or process
+dependence, and no output swing limit inside the rails, and its response to another bias
+current or load is not checked against the cell.

@@ -100,7 +100,7 @@ proc bench_case {bench name edits} {
     spit [file join $work $name.sp] $deck
     set failed [catch {exec sh -c "cd $work && ngspice -b $name.sp" 2>@1} output]
     spit [file join $work $name.log] $output
-    set figure [regexp -line {^(idd_ua|gain_db_code\d|vn_1meg_nv|vos_mv|cmrr_1k_db) = [0-9.eE+-]+$} $output]
+    set figure [regexp -line {^(idd_ua|gain_db_code\d|gm_us_code\d|vn_1meg_nv|vn_1k_nv|vos_mv|cmrr_1k_db|vcm_min_v|vcm_max_v) = [0-9.eE+-]+$} $output]
     set said [regexp -line {^error: .*$} $output message]
     return [list $failed $figure [expr {$said ? [lindex [split $message :] 0] : "no error"}]]
 }
@@ -141,7 +141,7 @@ test balance-script-missing {the shared check cannot be found} -body {
 } -result {1 0 {no error}}
 
 # every other bench calls the shared check after its operating point
-foreach bench {ac noise cmrr offset} {
+foreach bench {ac noise cmrr offset gm icmr} {
     test balance-$bench-stuck "the $bench bench with its servo output stuck at 400 V" -body {
         bench_case $bench ${bench}_stuck $stuck
     } -result {1 0 error}
@@ -165,6 +165,28 @@ test noise-off-grid-under {the noise point 2 Hz under 1 MHz is refused} -body {
     bench_case noise noise_under {"lin 1 1e6 1e6" "lin 1 999998 999998"}
 } -result {1 0 error}
 
+# noise taken off 1 kHz, after the 1 MHz figure is already printed
+proc noise_1k_case {name frequency} {
+    global work
+    set result [bench_case noise $name [list "lin 1 1e3 1e3" "lin 1 $frequency $frequency"]]
+    lappend result [regexp -line {^vn_1k_nv = } [slurp [file join $work $name.log]]]
+}
+test noise-1k-on-grid {the noise point 0.5 mHz off 1 kHz is taken} -body {
+    noise_1k_case noise_1k_near 1000.0005
+} -result {0 1 {no error} 1}
+test noise-1k-off-grid {the noise point 2 mHz off 1 kHz is refused} -body {
+    noise_1k_case noise_1k_off 1000.002
+} -result {1 1 error 0}
+test noise-1k-off-grid-under {the noise point 2 mHz under 1 kHz is refused} -body {
+    noise_1k_case noise_1k_under 999.998
+} -result {1 1 error 0}
+
+# a common-mode walk that reaches a rail
+test icmr-rail {the icmr bench refuses a walk that reaches vss} -body {
+    bench_case icmr icmr_rail {"set vc = 0.85" "set vc = 0.1" "let low = low - 1" "let low = low - 1000" \
+        "let high = high - 1" "let high = high - 1000"}
+} -result {1 0 error}
+
 # a bench run on its own through make, finding the kit from PDK_ROOT
 test bench-on-its-own {make bench-op prints the supply current} -body {
     set output [exec make -s -C $root bench-op 2>@1]
@@ -181,9 +203,17 @@ test bench-ac-figures {make bench-ac adds the gain figures to the code gains} -b
 } -result {8 1}
 
 # gain at every code against gm1 / (gds2 + gds4 + 2 Gsw) from the same operating point, tt
+proc gain_hand_output {} {
+    global root pdk work gain_hand
+    if {![info exists gain_hand]} {
+        exec tclsh [file join $root tests cases gain_hand.tcl] $root $pdk [file join $work gain_hand.sp]
+        set gain_hand [exec sh -c "cd $work && ngspice -b gain_hand.sp" 2>@1]
+    }
+    return $gain_hand
+}
+
 test gain-hand {ac gain within 1 dB of the hand calculation at every code, code 7 highest, code 0 lowest} -body {
-    exec tclsh [file join $root tests cases gain_hand.tcl] $root $pdk [file join $work gain_hand.sp]
-    set output [exec sh -c "cd $work && ngspice -b gain_hand.sp" 2>@1]
+    set output [gain_hand_output]
     set ac {}
     set hand {}
     foreach {- code gm1 gds2 gds4 gsw} [regexp -all -inline -line {^operating_point (\d) (\S+) (\S+) (\S+) (\S+)$} $output] {
@@ -206,6 +236,104 @@ test gain-hand {ac gain within 1 dB of the hand calculation at every code, code 
         lappend problems "codes by gain: $order"
     }
     set problems
+} -result {}
+
+# transconductance at the top code against gm of one side of the pair, tt
+test gm-hand {gm bench within 10 percent of gm1 at code 7, and lower at code 0} -body {
+    set problems {}
+    set run [bench_case gm gm_nominal {}]
+    if {$run ne {0 1 {no error}}} {
+        lappend problems "gm bench gave $run"
+    }
+    set gm {}
+    foreach {- code value} [regexp -all -inline -line {^gm_us_code(\d) = (\S+)$} [slurp [file join $work gm_nominal.log]]] {
+        dict set gm $code $value
+    }
+    regexp -line {^operating_point 7 (\S+) } [gain_hand_output] -> gm1
+    set hand [expr {$gm1 * 1e6}]
+    if {[dict size $gm] != 8} {
+        lappend problems "expected 8 codes, got [dict size $gm]"
+    } elseif {abs([dict get $gm 7] - $hand) > 0.1 * $hand} {
+        lappend problems "code 7: bench [dict get $gm 7] uS, hand [format %.1f $hand] uS"
+    } elseif {[dict get $gm 0] >= [dict get $gm 7]} {
+        lappend problems "code 0 [dict get $gm 0] uS is not below code 7 [dict get $gm 7] uS"
+    }
+    set problems
+} -result {}
+
+# common-mode limits against the saturation edges of MT and M1 at vcm = 0.85 V, tt
+proc icmr_figures {} {
+    global root pdk work icmr
+    if {![info exists icmr]} {
+        set icmr [dict create run [bench_case icmr icmr_nominal {}]]
+        set log [slurp [file join $work icmr_nominal.log]]
+        foreach name {vcm_min_v vcm_max_v} {
+            if {[regexp -line "^$name = (\\S+)\$" $log -> value]} {
+                dict set icmr $name $value
+            }
+        }
+        exec tclsh [file join $root tests cases icmr_hand.tcl] $root $pdk [file join $work icmr_hand.sp]
+        set output [exec sh -c "cd $work && ngspice -b icmr_hand.sp" 2>@1]
+        regexp -line {^operating_point (\S+) (\S+) (\S+) (\S+)$} $output -> tail x vdsat_mt vth_m1
+        dict set icmr low_hand [expr {0.85 - ($tail - $vdsat_mt)}]
+        dict set icmr high_hand [expr {$x + $vth_m1}]
+
+        # square law: gm is 1 dB down when the tail current is 0.794 of its value in saturation,
+        # which MT in triode gives at vds = (1 - sqrt(1 - 0.794)) vdsat = 0.546 vdsat
+        dict set icmr low_triode [expr {0.85 - ($tail - (1 - sqrt(1 - 10 ** (-2 / 20.0))) * $vdsat_mt)}]
+
+        # the first operating point above 0.85 V whose gm1 / (gds2 + gds4) or gm1 is 1 dB down,
+        # interpolated in dB
+        set walk [regexp -all -inline -line {^walk (\S+) (\S+) (\S+) (\S+)$} $output]
+        set previous {}
+        foreach {- vcm gm1 gds2 gds4} $walk {
+            set gain [expr {20 * log10($gm1 / ($gds2 + $gds4))}]
+            set drive [expr {20 * log10($gm1)}]
+            if {$previous eq ""} {
+                set floor [list [expr {$gain - 1}] [expr {$drive - 1}]]
+            }
+            set margin [expr {min($gain - [lindex $floor 0], $drive - [lindex $floor 1])}]
+            if {$margin < 0} {
+                lassign $previous last_vcm last_margin
+                dict set icmr high_gds [expr {$last_vcm + ($vcm - $last_vcm) * $last_margin / ($last_margin - $margin)}]
+                break
+            }
+            set previous [list $vcm $margin]
+        }
+    }
+    return $icmr
+}
+
+# the headroom from 0.85 V is compared rather than the limit itself, because a window on the
+# limit wide enough to pass would also pass a headroom half or twice the hand figure
+proc headroom_problems {bench hand} {
+    set figures [icmr_figures]
+    if {[dict get $figures run] ne {0 1 {no error}}} {
+        return [list "icmr bench gave [dict get $figures run]"]
+    }
+    set measured [expr {[dict get $figures $bench] - 0.85}]
+    set expected [expr {[dict get $figures $hand] - 0.85}]
+    if {abs($measured / $expected - 1) > 0.25} {
+        return [list [format "%s %.3f V, hand %.3f V, headroom %.0f mV against %.0f mV" \
+            $bench [dict get $figures $bench] [dict get $figures $hand] [expr {abs($measured) * 1e3}] [expr {abs($expected) * 1e3}]]]
+    }
+    return {}
+}
+
+test icmr-hand-low {vcm_min_v within 25 percent of the headroom to vgs(M1) + vdsat(MT)} -body {
+    headroom_problems vcm_min_v low_hand
+} -result {}
+test icmr-hand-high {vcm_max_v within 25 percent of the headroom to v(x) + vth(M1)} -body {
+    headroom_problems vcm_max_v high_hand
+} -result {}
+test icmr-hand-low-triode {vcm_min_v within 25 percent of the headroom to MT's 1 dB point in triode} -body {
+    headroom_problems vcm_min_v low_triode
+} -result {}
+test icmr-hand-high-gds {vcm_max_v within 25 percent of the 1 dB point of gm1 / (gds2 + gds4) from operating points} -body {
+    if {![dict exists [icmr_figures] high_gds]} {
+        return "the operating points up to 1.1 V never fell 1 dB"
+    }
+    headroom_problems vcm_max_v high_gds
 } -result {}
 
 cleanupTests

@@ -19,25 +19,31 @@ them.
 
 ## Set-up
 
-A machine with Magic 8.3, netgen, ngspice 45, KLayout, Icarus Verilog, Yosys, the sky130A kit
-under `$PDK_ROOT` and the `signoff` command is needed. `signoff` is the project's sign-off tool: only a run whose last
+A machine with Magic 8.3, netgen, ngspice 45, KLayout, Icarus Verilog, Yosys, xschem 3.4,
+OpenVAF, the sky130A kit under `$PDK_ROOT` and the `signoff` command is needed. `signoff` is the project's sign-off tool: only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending with its reason.
 
-    make          # writes every layout, schematic and the device table from source, and prints the sizing report
+    make          # writes every layout, schematic, the LEF and the device table from source, compiles the behavioural model, and prints the sizing report
     make test     # the whole test, as CI runs it (below)
 
 `make test` first runs every generator into build/generated and fails when a committed
-generated file (the device table, the schematics and the code register's vector file) differs
-from its generator's output, naming the file and the line. It then runs the unit tests, the
-code register check (`make check-register`, below), builds the layouts, runs the layout check
-and `signoff run signoff/filpair.toml`. Last it runs the benches again on the schematic
-(`make schematic-results`, which calls `signoff sim ... --schematic` for the op, ac, noise,
-offset and cmrr benches) and checks doc/datasheet_tables.rst and doc/cosim_tables.rst against
-the tables written from the runs, allowing one unit in each figure's last printed digit because
-the extraction moves the figures slightly from run to run.
-`make datasheet` rewrites those tables from the last runs, and `make layout-picture` renders
-doc/figures/gain_cell_layout.png from the built GDS.
+generated file (the device table, the schematics, the code register's vector file and the
+behavioural model) differs from its generator's output, naming the file and the line. It then
+runs the unit tests, the code register check (`make check-register`, below), the symbol check
+(`make check-symbol`) and the model check (`make check-model`), builds the layouts and the LEF,
+runs the layout check and `signoff run signoff/filpair.toml`. Last it runs the benches again on
+the schematic (`make schematic-results`, which calls `signoff sim ... --schematic` for the op,
+ac, noise, offset and cmrr benches) and checks doc/datasheet_tables.rst, doc/cosim_tables.rst
+and models/gain_cell_extracted.txt against the files written from the runs, allowing one unit
+in each figure's last printed digit because the extraction moves the figures slightly from run
+to run. `make datasheet` rewrites those tables from the last runs, and `make layout-picture`
+renders doc/figures/gain_cell_layout.png from the built GDS. The views (symbol, LEF and
+behavioural model) are described in doc/datasheet.rst.
+
+A test case that fails and stays in is listed in tests/misses with its reason. tests/all.tcl
+prints every listed miss, does not count it as a failure, and fails when a listed case passes,
+so the list must shrink as cases are met.
 
 A single bench can be run on its own at the typical corner with `make bench-NAME` (for example
 `make bench-ac`). The benches find the kit through `$PDK_ROOT`, and the run's output is kept in
@@ -63,10 +69,13 @@ the XSPICE register clock the extracted cell through its eight codes.
 | lib/filpair/ | primitive library (Tcl package for Magic) |
 | cells/ | test-cell table, layout drivers of the test cells and the gain cell, schematic generators and generated schematics |
 | sizing/ | sizing targets and code, and the device table it generates |
-| benches/ | ngspice testbenches (op, ac, noise, offset, cmrr, cosim), the servo, code pins and balance check they share, and the XSPICE code register |
+| benches/ | ngspice testbenches (op, ac, gm, noise, offset, cmrr, icmr, cosim), the servo, code pins and balance check they share, and the XSPICE code register |
 | rtl/ | the code register in Verilog and its Icarus testbench |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| checks/ | the project's own layout check of guard rings and dummies, and the code register check |
+| checks/ | the project's own checks: the layout check of guard rings and dummies, the code register check, the symbol check and the model check |
+| views/ | the xschem symbol and its testbench schematic |
+| lef/ | the LEF, written by `make lef` |
+| models/ | the behavioural model (Verilog-A and its ngspice subcircuit), the extracted figures it is fitted to, and its generator |
 | tests/ | unit tests, tests/cases/ (own inputs) and tests/faults/ (patches) |
 | doc/ | datasheet, gain cell layout, code register, primitive reference, sizing method, layout check and design review; doc/figures/ holds the layout picture and its renderer |
 
