@@ -15,6 +15,8 @@ vinp inp 0 dc {vcm} ac 1
 set where = "vcm 0.85 V:"
 op
 source $ROOT/benches/balance_check.ctl
+let rail = v(vdd) - 0.02
+set rail = "$&rail"
 ac dec 1 1 1e7
 let low = vdb(out)[0]
 let high = vdb(out)[7]
@@ -32,7 +34,7 @@ foreach side -1 1
   while $edge = 0
     let step = $vc + $side * 0.02
     set vc = "$&step"
-    if $vc < 0.02 or $vc > 1.78
+    if $vc < 0.02 or $vc > $rail
       echo "error: top gain within 1 dB up to the rail, side $side"
       quit 1
     end

@@ -186,6 +186,10 @@ test icmr-rail {the icmr bench refuses a walk that reaches vss} -body {
     bench_case icmr icmr_rail {"set vc = 0.85" "set vc = 0.1" "let low = low - 1" "let low = low - 1000" \
         "let high = high - 1" "let high = high - 1000"}
 } -result {1 0 error}
+test icmr-rail-high {the icmr bench refuses a walk that reaches 20 mV under vdd} -body {
+    bench_case icmr icmr_rail_high {"set vc = 0.85" "set vc = 1.70" "let low = low - 1" "let low = low - 1000" \
+        "let high = high - 1" "let high = high - 1000" "foreach side -1 1" "foreach side 1"}
+} -result {1 0 error}
 
 # a bench run on its own through make, finding the kit from PDK_ROOT
 test bench-on-its-own {make bench-op prints the supply current} -body {

@@ -116,6 +116,18 @@ test check-missing-wrapper {no wrapper subcircuit} -body {
     run_check no_wrapper -wrapper [file join $work nothing.spice]
 } -result {1 {{model_check: */nothing.spice does not exist}}} -match glob
 
+test check-missing-bench {a bench the check cannot find} -body {
+    check::model_deck nobench [model::read_reference $reference] wrapper.spice
+} -returnCodes error -match glob -result {*benches/nobench.sp does not exist}
+test check-simulation-fails {an ngspice run that ends with an error} -body {
+    check::simulate broken "broken deck\n.control\necho \"error: stopped\"\nquit 1\n.endc\n.end\n" \
+        [file join $work none.osdi] [file join $work simulate]
+} -returnCodes error -match glob -result {broken bench on the model failed: *error: stopped*}
+test check-simulation-no-osdi {ngspice exits 0 when the compiled model is missing, and the check fails on its error line} -body {
+    check::simulate noisy "noisy deck\n.control\nquit 0\n.endc\n.end\n" \
+        [file join $work none.osdi] [file join $work simulate]
+} -returnCodes error -match glob -result {noisy bench on the model: Error opening osdi lib *none.osdi*}
+
 # one figure against its tolerance, just inside and just past each bound, above and below
 foreach {name extracted inside outside} {
     gain_db_code7 40.00 0.49 0.51
