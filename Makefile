@@ -14,15 +14,19 @@ BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
 # committed files that a generator writes, and the run folders it writes them from
 GENERATED := sizing/device_table.txt cells/gain_cell.spice $(CELLS:%=cells/%.spice) \
-	tests/cases/code_register.vec models/gain_cell.va models/gain_cell.spice
+	tests/cases/code_register.vec models/gain_cell.va models/gain_cell.spice \
+	doc/crossings.rst doc/monte_carlo.rst doc/input_range.rst
 FRESH     := build/generated
 SIGNOFF_RUN := build/signoff/filpair
 # benches run again on the schematic, for the datasheet's comparison with the extracted cell
 SCHEMATIC_BENCHES := op ac noise offset cmrr
+# studies outside CI, on the extracted cell, with the crossing corners and study benches added
+STUDIES := signoff/studies.toml
+PLOT_VENV := build/plot-venv
 
 .PHONY: all layouts schematics sizing test unit check-layout check-generated check-datasheet check-register \
 	check-symbol check-model datasheet schematic-results layout-picture signoff pending clean lef model \
-	model-figures $(BENCHES:%=bench-%)
+	model-figures crossings monte-carlo monte-carlo-repeat input-range plots $(BENCHES:%=bench-%)
 
 all: sizing schematics layouts build/lef/gain_cell.lef build/models/gain_cell.osdi
 
@@ -70,11 +74,14 @@ sizing:
 # every generator writes into a fresh folder, and each committed copy must match its output
 check-generated:
 	rm -rf $(FRESH)
-	@mkdir -p $(FRESH)/cells
+	@mkdir -p $(FRESH)/cells $(FRESH)/doc
 	$(TCLSH) sizing/sizing.tcl $(FRESH) > /dev/null
 	$(TCLSH) cells/schematics.tcl $(FRESH)/cells
 	$(TCLSH) tests/cases/code_register_vectors.tcl $(FRESH)/tests/cases/code_register.vec
 	$(TCLSH) models/gain_cell_model.tcl model models/gain_cell_extracted.txt $(FRESH)/models
+	$(TCLSH) doc/crossings_table.tcl doc/crossings.csv $(FRESH)/doc/crossings.rst
+	$(TCLSH) doc/monte_carlo_table.tcl doc/monte_carlo.csv $(FRESH)/doc/monte_carlo.rst
+	$(TCLSH) doc/input_range_table.tcl doc/input_range.csv $(FRESH)/doc/input_range.rst
 	$(TCLSH) scripts/check_generated.tcl $(FRESH) $(GENERATED)
 
 schematic-results:
@@ -86,6 +93,7 @@ schematic-results:
 	done
 
 datasheet: schematic-results
+	$(TCLSH) doc/summary_table.tcl $(SIGNOFF_RUN) doc/summary_table.rst
 	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) doc/datasheet_tables.rst
 	$(TCLSH) doc/cosim_tables.tcl $(SIGNOFF_RUN) doc/cosim_tables.rst
 	$(TCLSH) checks/model_check.tcl -table doc/model_tables.rst > /dev/null
@@ -93,11 +101,12 @@ datasheet: schematic-results
 # the committed tables and model figures against the sign-off run just made
 check-datasheet: schematic-results
 	@mkdir -p $(FRESH)/doc $(FRESH)/models
+	$(TCLSH) doc/summary_table.tcl $(SIGNOFF_RUN) $(FRESH)/doc/summary_table.rst
 	$(TCLSH) doc/datasheet_tables.tcl $(SIGNOFF_RUN) $(FRESH)/doc/datasheet_tables.rst
 	$(TCLSH) doc/cosim_tables.tcl $(SIGNOFF_RUN) $(FRESH)/doc/cosim_tables.rst
 	$(TCLSH) models/gain_cell_model.tcl figures $(SIGNOFF_RUN) $(FRESH)/models/gain_cell_extracted.txt
-	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/datasheet_tables.rst doc/cosim_tables.rst \
-		models/gain_cell_extracted.txt
+	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/summary_table.rst doc/datasheet_tables.rst \
+		doc/cosim_tables.rst models/gain_cell_extracted.txt
 
 # one bench at tt on the committed schematic, outside signoff
 $(BENCHES:%=bench-%): bench-%:
@@ -110,6 +119,35 @@ $(BENCHES:%=bench-%): bench-%:
 
 layout-picture: build/gds/gain_cell.gds
 	$(PYTHON_EXE) doc/figures/render_layout.py $< doc/figures/gain_cell_layout.png
+
+# every process, temperature and supply of the specification's range, with the RC corners both ways
+crossings:
+	$(TCLSH) scripts/crossings.tcl run build/studies/crossings doc/crossings.csv
+	$(TCLSH) doc/crossings_table.tcl doc/crossings.csv doc/crossings.rst
+
+monte-carlo:
+	$(TCLSH) scripts/monte_carlo.tcl run build/studies/monte_carlo doc/monte_carlo.csv
+	$(TCLSH) doc/monte_carlo_table.tcl doc/monte_carlo.csv doc/monte_carlo.rst
+
+# the same study into another folder, held to the committed samples
+monte-carlo-repeat:
+	$(TCLSH) scripts/monte_carlo.tcl run build/studies/monte_carlo_repeat build/studies/monte_carlo_repeat.csv
+	$(TCLSH) scripts/monte_carlo.tcl compare doc/monte_carlo.csv build/studies/monte_carlo_repeat.csv
+
+input-range:
+	$(TCLSH) scripts/input_range.tcl run build/studies/input_range doc/input_range.csv
+	$(TCLSH) doc/input_range_table.tcl doc/input_range.csv doc/input_range.rst
+
+# matplotlib comes from PyPI into a folder of its own, for the datasheet's figures only
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib==3.11.2 pillow==13.0.0
+
+plots: $(PLOT_VENV)/bin/python
+	@rm -rf build/studies/plots && mkdir -p build/studies
+	signoff sim $(STUDIES) ac_curves noise_curve --corner tt -j 2 --out build/studies/plots > build/studies/plots.log 2>&1 || \
+		{ tail -20 build/studies/plots.log; exit 1; }
+	$(PLOT_VENV)/bin/python doc/figures/plots.py build/studies/plots doc/crossings.csv doc/monte_carlo.csv doc/figures
 
 unit:
 	$(TCLSH) tests/all.tcl

@@ -8,6 +8,22 @@ shunt switches between the mirror's diode node x and the output lower the gain. 
 turns its switches off, so code 7 is the plain five-transistor stage with the highest gain and
 code 0 has every switch on.
 
+Summary
+-------
+
+The table gives every row of the specification (signoff/filpair.limits.toml) and the project's
+own rows (signoff/filpair.toml), each with its limit, the worst figure of the extracted cell in
+the sign-off and where it was found, and the margin to the limit. Where the crossings study
+(below) runs a row, its worst crossing is given as well. A stretch row gates nothing. The two
+rows gain_top_least and ugb_top_least hold the top gain and the unity-gain frequency at the
+crossings where the study found them lowest, so the sign-off watches the least margins.
+
+.. include:: summary_table.rst
+
+Every binding row is met with margin at every corner and crossing. The least margin is that of
+the top gain at sf, -40 C and 1.62 V. The one stretch goal with little room is input_low, the
+lower common-mode limit at ss and -40 C.
+
 Ports
 -----
 
@@ -59,6 +75,21 @@ of inp, and ends with an error and no figure when either check fails.
 The seven corners are those of the specification: tt, ss and ff at -40 and 125 C with the
 matching resistor and capacitor corners, and sf and fs at 27 C, all at 1.8 V.
 
+Gain law
+--------
+
+Each code bit k drives 2^k unit shunt switches (W 0.42 um, L 4 um) between the mirror's diode
+node x and the output through an in-cell inverter, so a bit at 1 turns its switches off and
+7 - code units conduct. x and the output sit at the same DC level, so the shunt carries no DC
+current. With Gsw the conductance of one unit and gout = gds2 + gds4,
+
+    Av(code) = gm1 / (gout + 2 (7 - code) Gsw)
+
+so 1/Av rises in equal steps as the code falls. The step in dB is largest from code 6 to code 7
+(about 12 dB) and smallest from code 0 to code 1 (about 1.3 dB). The table "Gain law" in the
+results fits the two constants to the extracted gains at codes 7 and 6 at each corner and
+compares the other codes with the law.
+
 Results
 -------
 
@@ -90,6 +121,109 @@ code 1 at every corner.
 The extracted and schematic offset spreads come from two different sets of 30 draws. A sigma
 taken from 30 samples has a relative standard error of about 1/sqrt(2 x 29), or 13 percent,
 and the two sigmas (1.276 and 1.391 mV) differ by 8 percent, within that error.
+
+Crossings
+---------
+
+The specification's corners hold the rows at 1.8 V. ``make crossings`` runs the op, ac and
+noise benches on the extracted cell at every crossing of the five processes, -40, 27 and 125 C
+and 1.62, 1.8 and 1.98 V, with the ss and ff transistors each run against both the high and
+the low resistance and capacitance corner, and the offset bench over 30 mismatch samples at sf
+and fs at -40 and 125 C. The study runs outside CI, and scripts/crossings.tcl writes every
+figure to doc/crossings.csv, from which doc/crossings_table.tcl writes the tables below. CI
+writes the tables again from the committed file and fails when they differ.
+
+The resistance and capacitance corners select the kit's resistor and capacitor models. The
+gain cell contains neither, and Magic extracts its wiring at one set of values, so the wiring
+is the same at every corner and the study shows no RC effect. The wiring adds 197 fF in all,
+and removing it entirely moves the unity-gain frequency by 6 percent (the schematic against the
+extracted cell in the corner tables), so a corner spread of the wiring capacitance is small
+against the margin of that row.
+
+.. include:: crossings.rst
+
+No crossing misses a binding row. The top gain is lowest at sf, -40 C and 1.62 V, where the
+pair's headroom and the load's both shrink, and the unity-gain frequency is lowest at ss,
+125 C and 1.62 V. Both crossings are project rows (gain_top_least and ugb_top_least) in the
+sign-off.
+
+Monte Carlo
+-----------
+
+``make monte-carlo`` draws mismatch samples of the extracted cell with ``signoff sim
+--samples``: 500 at tt and 200 at each of ss_cold, ff_hot, sf and fs for the offset, and 200
+at tt for the top gain and the unity-gain frequency. Each sample's seed is that of its own
+deck, so a rerun draws the same samples. scripts/monte_carlo.tcl writes every sample to
+doc/monte_carlo.csv, and doc/monte_carlo_table.tcl writes the tables below from it.
+
+.. include:: monte_carlo.rst
+
+The offset sigma is near 1.25 mV at every corner, well inside the 3 mV limit, and the largest
+offset of the 500 tt samples is under 4 mV. The top gain and the unity-gain frequency move
+little with mismatch.
+
+Input range
+-----------
+
+The input common-mode range is where the top gain at 1 Hz and at 10 MHz stays within 1 dB of
+its value at 0.85 V (the icmr bench). At 1.8 V the sign-off runs it at the seven corners
+(rows input_low and input_high in the summary). ``make input-range`` runs it at 1.62 V at the
+extreme corners, and runs the linear bench at the seven corners at 1.8 V and at the extreme
+corners at 1.62 V. The linear bench adds a 10 kHz sine to inp at the top code and raises its
+amplitude until the fundamental of the output is 1 dB under its small-signal value.
+
+.. include:: input_range.rst
+
+At 1.62 V the range narrows to 82 mV at ss_cold, and its upper limit falls below 0.9 V at
+ss_cold and sf. The 0.85 V common mode stays inside it at every corner. At the top code the output swing, not
+the pair, sets the linear range. The output falls until M2 leaves saturation, so the input at
+which the gain is 1 dB down is the output headroom over the small-signal gain, times 1.5 for the
+fundamental of a one-sided clip. At 1.62 V at ss_cold and sf the output already sits near that
+edge, the small-signal gain is lower, and the larger figure there is no wider range.
+
+Each figure is compared once with a hand calculation from the operating point at tt on the
+schematic, in the unit tests:
+
+================== =================================================== ==========================
+figure             hand calculation                                    test
+================== =================================================== ==========================
+lower CM limit     0.85 V less the tail voltage drop at which MT,      icmr-hand-low-triode
+                   in triode, gives 1 dB less gain
+upper CM limit     the common mode at which gm1 / (gds2 + gds4) from   icmr-hand-high-gds
+                   a walk of operating points falls 1 dB
+linear range       1.496 times the output headroom to M2's saturation  linear-hand (within
+                   edge, over gm1 / (gds2 + gds4)                      35 percent)
+================== =================================================== ==========================
+
+The saturation-edge estimates of the common-mode limits (Vgs of M1 plus the tail's saturation
+voltage, and x plus the threshold of M1) miss the bench by more than their band and are listed
+misses in tests/misses, because the gain falls 1 dB only after MT enters triode at the low end
+and well before M1 leaves saturation at the high end.
+
+Plots
+-----
+
+The plots are generated by doc/figures/plots.py with matplotlib (``make plots``, which installs
+matplotlib from PyPI into build/plot-venv). The gain, phase and noise curves are from the
+extracted cell at tt by ``signoff sim signoff/studies.toml ac_curves noise_curve --corner tt``,
+the histogram from doc/monte_carlo.csv and the crossing plot from doc/crossings.csv. Each
+caption names the run.
+
+.. figure:: figures/gain_phase.png
+
+   Gain and phase at the eight codes, extracted cell at tt (``make plots``).
+
+.. figure:: figures/noise.png
+
+   Input-referred noise density at the top code, extracted cell at tt (``make plots``).
+
+.. figure:: figures/offset_histogram.png
+
+   Offset of the 500 tt samples of ``make monte-carlo``.
+
+.. figure:: figures/gain_top_crossings.png
+
+   Top gain at every crossing of ``make crossings``, with the 30 dB limit.
 
 Views
 -----

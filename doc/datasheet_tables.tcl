@@ -49,6 +49,24 @@ proc code_table {spec} {
     return $gains
 }
 
+# a difference that rounds to zero is printed without its sign
+proc signed {number} {
+    if {$number == 0} {
+        return [string trimleft $number -]
+    }
+    return $number
+}
+
+# the shunt law Av = gm1 / (gout + 2 Gsw (7 - code)), its two constants taken from codes 7 and 6
+proc gain_law {gains} {
+    set top [expr {10 ** ([lindex $gains 7] / 20.0)}]
+    set ratio [expr {$top / 10 ** ([lindex $gains 6] / 20.0) - 1}]
+    if {$ratio <= 0} {
+        error "the gain does not rise from code 6 to code 7"
+    }
+    return [lmap code {0 1 2 3 4 5 6 7} {expr {20 * log10($top / (1 + (7 - $code) * $ratio))}}]
+}
+
 proc offset_sigma {values path netlist samples} {
     if {![dict exists $values offset_sigma]} {
         fail "$path: no offset_sigma row"
@@ -156,6 +174,31 @@ append text [heading "Gain at every code (dB)"]
 append text "The extracted gains are from the ac logs of ``signoff run $config``, and the schematic\n"
 append text "gains from those of ``signoff sim $config ac --schematic``.\n\n"
 append text [table [concat code netlist $corners] $cells] \n\n
+
+# gain law at tt, and its largest departure over the corners
+set cells {}
+set largest {0 "" ""}
+foreach corner $corners {
+    set measured [dict get $gains extracted $corner]
+    if {[catch {gain_law $measured} law]} {
+        fail "extracted gains at $corner: $law"
+    }
+    for {set code 0} {$code < 8} {incr code} {
+        set difference [expr {[lindex $measured $code] - [lindex $law $code]}]
+        if {abs($difference) > abs([lindex $largest 0])} {
+            set largest [list $difference $corner $code]
+        }
+        if {$corner eq "tt"} {
+            lappend cells [list $code [format %.2f [lindex $measured $code]] [format %.2f [lindex $law $code]] \
+                [signed [format %.2f $difference]]]
+        }
+    }
+}
+append text [heading "Gain law"]
+append text "The law is fitted to the extracted gains at codes 7 and 6 at each corner, and the table gives\n"
+append text "tt. The largest difference over the seven corners is [signed [format %.2f [lindex $largest 0]]] dB,\n"
+append text "at code [lindex $largest 2] at [lindex $largest 1].\n\n"
+append text [table {code "extracted (dB)" "law (dB)" "difference (dB)"} $cells] \n\n
 
 # offset at tt
 set extracted [offset_sigma $values [file join $spec values.csv] layout $samples]

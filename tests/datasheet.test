@@ -222,6 +222,61 @@ test gains-every-cell {every code on both netlists, against its encoded values} 
     }
     list $failed $wrong
 } -result {0 {}}
+# gains that follow the shunt law exactly (gm1 / gout = 100, 2 Gsw / gout = 3), with departures
+# of corner code dB added
+proc law_logs {spec departures} {
+    global corners
+    foreach corner $corners {
+        set log ""
+        for {set code 0} {$code < 8} {incr code} {
+            set gain [expr {20 * log10(100.0 / (1 + 3 * (7 - $code)))}]
+            foreach {where at by} $departures {
+                if {$where eq $corner && $at == $code} {
+                    set gain [expr {$gain + $by}]
+                }
+            }
+            append log "gain_db_code$code = $gain\n"
+        }
+        spit [file join $spec ac $corner run.log] $log
+    }
+}
+
+test gain-law-exact {gains on the law give no difference, and the law's tt gains by hand} -body {
+    set folder [fake_run law]
+    law_logs [file join $folder spec] {}
+    lassign [run $folder] failed text
+    set law [section $text "Gain law"]
+    list $failed [list {*}[table_line $law 0]] [list {*}[table_line $law 6]] \
+        [string match "*largest difference over the seven corners is 0.00 dB*" $law]
+} -result {0 {0 13.15 13.15 0.00} {6 27.96 27.96 0.00} 1}
+
+test gain-law-largest-first {the larger departure at the earlier corner} -body {
+    set folder [fake_run lawfirst]
+    law_logs [file join $folder spec] {ss_hot 2 0.3 fs 5 -0.2}
+    lassign [run $folder] failed text
+    list $failed [string match "*is 0.30 dB,\nat code 2 at ss_hot.*" $text]
+} -result {0 1}
+
+test gain-law-largest-last {the larger departure at the later corner} -body {
+    set folder [fake_run lawlast]
+    law_logs [file join $folder spec] {ss_hot 5 -0.2 fs 2 0.3}
+    lassign [run $folder] failed text
+    list $failed [string match "*is 0.30 dB,\nat code 2 at fs.*" $text]
+} -result {0 1}
+
+test gain-law-negative {a departure below the law keeps its sign} -body {
+    set folder [fake_run lawnegative]
+    law_logs [file join $folder spec] {tt 3 -0.4}
+    lassign [run $folder] failed text
+    list $failed [list {*}[table_line [section $text "Gain law"] 3]]
+} -result {0 {3 17.32 17.72 -0.40}}
+
+test gain-law-flat-top {code 7 no higher than code 6} -body {
+    set folder [fake_run lawflat]
+    law_logs [file join $folder spec] {sf 7 -12.1}
+    refused $folder "*extracted gains at sf: the gain does not rise from code 6 to code 7*"
+} -result refused
+
 test layout-figures {the cell's area and wiring capacitance} -body {
     lassign [run [fake_run good]] failed text
     list $failed [list {*}[table_line $text area]] [list {*}[table_line $text wiring capacitance]]
