@@ -220,15 +220,37 @@ proc read_runs {dir plan rows} {
     return $values
 }
 
+# the commit is taken before the runs, because the study rewrites committed files
+proc record_commit {dir} {
+    global root
+    if {[catch {exec git -C $root describe --always --dirty} commit]} {
+        fail "git describe failed: $commit"
+    }
+    set f [open [file join $dir commit] w]
+    puts $f $commit
+    close $f
+}
+
+proc recorded_commit {dir} {
+    set path [file join $dir commit]
+    if {[catch {open $path} f]} {
+        fail "$path: no record of the commit the runs were made at"
+    }
+    set commit [string trim [read $f]]
+    close $f
+    if {![regexp {^[0-9a-f]{7,40}(-dirty)?$} $commit]} {
+        fail "$path: expected one line naming the commit, got \"$commit\""
+    }
+    return $commit
+}
+
 proc collect {dir out limits} {
     global root config crossings_stamp crossings_header
     set rows [limit_rows $limits]
     set plans [plans $rows]
     set kinds [corner_kinds [list $limits [file join $root $config]] \
         [lsort -unique [concat {*}[lmap plan $plans {dict get $plan corners}]]]]
-    if {[catch {exec git -C $root describe --always --dirty} commit]} {
-        fail "git describe failed: $commit"
-    }
+    set commit [recorded_commit $dir]
 
     set lines [list $crossings_stamp "# command: make crossings" "# commit: $commit" [join $crossings_header ,]]
     foreach plan $plans {
@@ -272,6 +294,7 @@ switch -- $action {
         file delete -force $dir
         file mkdir $dir
         cd $root
+        record_commit $normal
         set start [clock seconds]
         foreach plan $plans {
             simulate $normal $plan
