@@ -73,8 +73,11 @@ First review
      - high
      - Second sizing: load fingers 8 a device and an input common mode of 0.85 V. The
        crossings study covers five processes, three temperatures and three supplies.
-     - The crossings study is not built yet and is listed in signoff/pending
-       (deliverable:crossings).
+     - ``make crossings`` at commit c0699fa (doc/crossings.rst) ran the extracted cell at the
+       five processes, -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, with ss and ff each against
+       both RC corners. The top gain is lowest at sf, -40 C and 1.62 V (34.09 dB against 30),
+       and no binding row misses. The project row gain_top_least holds that crossing in
+       ``signoff run signoff/filpair.toml``.
    * - R5
      - Cutting the tail mirror's gate line gives a singular matrix, so the fault ends in a
        crash rather than a catch.
@@ -117,8 +120,14 @@ First review
      - ``set rndseed`` in .spiceinit did not repeat mismatch samples in ngspice 45.
      - low
      - The long Monte Carlo study takes its seeds from ``signoff sim --samples``.
-     - The long offset study is not built yet and is listed in signoff/pending
-       (deliverable:monte_carlo).
+     - ``make monte-carlo`` at commit eb4ed96 (doc/monte_carlo.rst) drew 500 samples at tt
+       and 200 at each of ss_cold, ff_hot, sf and fs for the offset, and 200 at tt for the top
+       gain and the unity-gain frequency. The same study run a second time at that commit into
+       build/studies/monte_carlo_repeat, and held to the first by ``scripts/monte_carlo.tcl
+       compare``, gave every set the same seeds, every sample the same value and so the same
+       sigma (1.23566 mV at tt). Magic's extraction can still move the unity-gain frequency of a
+       sample by a few parts in 100,000 from one run to the next, which the comparison allows
+       at 1e-3 of the sigma.
 
 Second review
 -------------
@@ -144,7 +153,12 @@ built.
      - The crossings study runs the op, ac and noise benches at every crossing and the offset
        samples at sf and fs at -40 and 125 C, and compares every binding figure with its
        limit.
-     - The study is not built yet. Its rule is in the study's row of signoff/pending.
+     - ``make crossings`` at commit c0699fa runs the op, ac and noise benches at all 63
+       crossings and the offset bench over 30 samples at sf and fs at -40 and 125 C, and
+       doc/crossings.rst compares every binding figure with its limit. Nothing misses. The
+       least margins are the top gain (34.09 dB at sf, -40 C, 1.62 V) and, relative to its
+       limit, the gain step of the stretch row (1.20 dB at fs, 125 C, 1.98 V). fs at -40 C
+       keeps its top gain (39.05 dB at 1.62 V).
 
 Review of the first landing
 ---------------------------

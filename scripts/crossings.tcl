@@ -3,6 +3,7 @@ package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root doc crossings_table.tcl]
+source [file join $root scripts study_commit.tcl]
 set tool crossings
 
 set config signoff/studies.toml
@@ -220,30 +221,6 @@ proc read_runs {dir plan rows} {
     return $values
 }
 
-# the commit is taken before the runs, because the study rewrites committed files
-proc record_commit {dir} {
-    global root
-    if {[catch {exec git -C $root describe --always --dirty} commit]} {
-        fail "git describe failed: $commit"
-    }
-    set f [open [file join $dir commit] w]
-    puts $f $commit
-    close $f
-}
-
-proc recorded_commit {dir} {
-    set path [file join $dir commit]
-    if {[catch {open $path} f]} {
-        fail "$path: no record of the commit the runs were made at"
-    }
-    set commit [string trim [read $f]]
-    close $f
-    if {![regexp {^[0-9a-f]{7,40}(-dirty)?$} $commit]} {
-        fail "$path: expected one line naming the commit, got \"$commit\""
-    }
-    return $commit
-}
-
 proc collect {dir out limits} {
     global root config crossings_stamp crossings_header
     set rows [limit_rows $limits]
@@ -294,7 +271,7 @@ switch -- $action {
         file delete -force $dir
         file mkdir $dir
         cd $root
-        record_commit $normal
+        record_commit $root $normal
         set start [clock seconds]
         foreach plan $plans {
             simulate $normal $plan

@@ -4,6 +4,7 @@ package require csv
 set root [file dirname [file dirname [file normalize [info script]]]]
 set tool input_range
 source [file join $root doc tables.tcl]
+source [file join $root scripts study_commit.tcl]
 set config signoff/studies.toml
 
 # run folder, bench, supply and corners of each signoff sim call
@@ -32,10 +33,7 @@ proc run {dir csv} {
     cd $root
     file delete -force $dir
     file mkdir $dir
-    if {[catch {exec git -C $root describe --always --dirty} commit]} {
-        fail "git describe failed: $commit"
-    }
-    spit [file join $dir commit] $commit\n
+    record_commit $root $dir
 
     foreach {group bench supply corners} $groups {
         set log [file join $dir $group.log]
@@ -94,10 +92,7 @@ proc layout_only {path} {
 
 proc collect {dir csv} {
     global groups figures
-    set commit [string trim [slurp [file join $dir commit]]]
-    if {$commit eq "" || [string first \n $commit] >= 0} {
-        fail "[file join $dir commit]: expected one line naming the commit"
-    }
+    set commit [recorded_commit $dir]
 
     set records {}
     foreach {group bench supply corners} $groups {

@@ -3,6 +3,7 @@ package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root doc tables.tcl]
+source [file join $root scripts study_commit.tcl]
 
 set config signoff/studies.toml
 
@@ -143,27 +144,6 @@ proc write_file {path text} {
     close $f
 }
 
-# the commit is taken before the runs, because the study rewrites committed files
-proc record_commit {dir} {
-    global root
-    if {[catch {exec git -C $root describe --always --dirty} commit]} {
-        fail "git describe: $commit"
-    }
-    write_file [file join $dir commit] $commit\n
-}
-
-proc recorded_commit {dir} {
-    set path [file join $dir commit]
-    if {![file readable $path]} {
-        fail "$path: no record of the commit the runs were made at"
-    }
-    set commit [string trim [slurp $path]]
-    if {![regexp {^[0-9a-f]{7,40}(-dirty)?$} $commit]} {
-        fail "$path: expected one line naming the commit, got \"$commit\""
-    }
-    return $commit
-}
-
 proc collect {dir csv command} {
     global plan generated header root
     set commit [recorded_commit $dir]
@@ -194,7 +174,7 @@ proc simulate {dir csv command} {
     file delete -force $dir
     file mkdir $dir
     cd $root
-    record_commit $dir
+    record_commit $root $dir
     foreach {bench corner count} $plan {
         set out [file join $dir ${bench}_$corner]
         set line "signoff sim $config $bench --samples $count --corner $corner -j 2 --out [relative $out]"

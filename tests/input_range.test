@@ -359,11 +359,16 @@ test collect-extra-run {a run folder that the study does not make} -body {
     file copy [file join $dir linear_1v62 spec linear sf_vdd_1.62] [file join $dir linear_1v62 spec linear tt_vdd_1.62]
     collect $dir
 } -match glob -result {1 {input_range: */linear_1v62/spec/linear/tt_vdd_1.62: a run that the study does not make} 0}
+test collect-garbled-commit {a commit record that names no commit} -body {
+    set dir [fake_study garbled_commit]
+    spit [file join $dir commit] "fatal: not a git repository\n"
+    collect $dir
+} -match glob -result {1 {input_range: */garbled_commit/commit: expected one line naming the commit, got "fatal: not a git repository"} 0}
 test collect-no-commit {runs without the commit they were made at} -body {
     set dir [fake_study no_commit]
     file delete [file join $dir commit]
     collect $dir
-} -match glob -result {1 {input_range: cannot read */no_commit/commit} 0}
+} -match glob -result {1 {input_range: */no_commit/commit: no record of the commit the runs were made at} 0}
 test collect-usage {an action that the script does not have} -body {
     tool_result [catch {exec tclsh [file join $root scripts input_range.tcl] gather a b 2>@1} message] $message
 } -result {1 {input_range: usage: input_range.tcl run DIR CSV | collect DIR CSV}}

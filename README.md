@@ -28,14 +28,14 @@ signoff/pending with its reason.
     make test     # the whole test, as CI runs it (below)
 
 `make test` first runs every generator into build/generated and fails when a committed
-generated file (the device table, the schematics, the code register's vector file and the
-behavioural model) differs from its generator's output, naming the file and the line. It then
+generated file (the device table, the schematics, the code register's vector file, the
+behavioural model and the tables of the studies below) differs from its generator's output, naming the file and the line. It then
 runs the unit tests, the code register check (`make check-register`, below), the symbol check
 (`make check-symbol`) and the model check (`make check-model`), builds the layouts and the LEF,
 runs the layout check and `signoff run signoff/filpair.toml`. Last it runs the benches again on
 the schematic (`make schematic-results`, which calls `signoff sim ... --schematic` for the op,
-ac, noise, offset and cmrr benches) and checks doc/datasheet_tables.rst, doc/cosim_tables.rst
-and models/gain_cell_extracted.txt against the files written from the runs, allowing one unit
+ac, noise, offset and cmrr benches) and checks doc/summary_table.rst, doc/datasheet_tables.rst,
+doc/cosim_tables.rst and models/gain_cell_extracted.txt against the files written from the runs, allowing one unit
 in each figure's last printed digit because the extraction moves the figures slightly from run
 to run. `make datasheet` rewrites those tables from the last runs, and `make layout-picture`
 renders doc/figures/gain_cell_layout.png from the built GDS. The views (symbol, LEF and
@@ -48,6 +48,20 @@ so the list must shrink as cases are met.
 A single bench can be run on its own at the typical corner with `make bench-NAME` (for example
 `make bench-ac`). The benches find the kit through `$PDK_ROOT`, and the run's output is kept in
 build/bench/NAME/run.log.
+
+## Studies outside CI
+
+Four studies of the extracted cell run outside CI, each through `signoff sim` with
+signoff/studies.toml, which adds the crossing corners and the study benches to the sign-off's
+cell and benches. Each writes its figures to a committed CSV under doc/ with the commit it ran
+at, and a script writes the document's tables from that CSV. `make test` writes the tables again
+from the committed CSVs and fails when they differ.
+
+    make crossings            # op, ac and noise at every process, temperature and supply crossing (doc/crossings.rst)
+    make monte-carlo          # 500 mismatch samples at tt and 200 at each extreme corner (doc/monte_carlo.rst)
+    make monte-carlo-repeat   # the same samples again into build/, held to the committed ones
+    make input-range          # common-mode range at 1.62 V and the 1 dB compression input (doc/input_range.rst)
+    make plots                # the datasheet's figures, with matplotlib from PyPI in build/plot-venv
 
 ## Code register
 
