@@ -211,19 +211,21 @@ caption names the run.
 
 .. figure:: figures/gain_phase.png
 
-   Gain and phase at the eight codes, extracted cell at tt (``make plots``).
+   Gain and phase at the eight codes, extracted cell at tt (``make plots`` at commit 64081b6).
 
 .. figure:: figures/noise.png
 
-   Input-referred noise density at the top code, extracted cell at tt (``make plots``).
+   Input-referred noise density at the top code, extracted cell at tt (``make plots`` at commit
+   64081b6, 17.31 nV/rtHz at 1 MHz).
 
 .. figure:: figures/offset_histogram.png
 
-   Offset of the 500 tt samples of ``make monte-carlo``.
+   Offset of the 500 tt samples of ``make monte-carlo`` at commit eb4ed96 (mean 0.028 mV,
+   sigma 1.236 mV).
 
 .. figure:: figures/gain_top_crossings.png
 
-   Top gain at every crossing of ``make crossings``, with the 30 dB limit.
+   Top gain at every crossing of ``make crossings`` at commit c0699fa, with the 30 dB limit.
 
 Views
 -----
