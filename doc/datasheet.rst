@@ -21,8 +21,8 @@ crossings where the study found them lowest, so the sign-off watches the least m
 .. include:: summary_table.rst
 
 Every binding row is met with margin at every corner and crossing. The least margin is that of
-the top gain at sf, -40 C and 1.62 V. The one stretch goal with little room is input_low, the
-lower common-mode limit at ss and -40 C.
+the top gain at sf, -40 C and 1.62 V. Of the stretch rows, input_low (the lower common-mode limit
+at ss and -40 C) has the least room, 2 mV.
 
 Ports
 -----

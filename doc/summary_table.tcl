@@ -29,23 +29,8 @@ proc spec_rows {paths} {
     set rows {}
     set kind specification
     foreach path $paths {
-        set text [slurp $path]
-        foreach chunk [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-            set row [dict create stretch false at {}]
-            foreach line [split $chunk \n] {
-                if {[string index $line 0] eq "\["} {
-                    break
-                }
-                set line [string trim $line]
-                if {$line eq "" || [string index $line 0] eq "#"} {
-                    continue
-                }
-                if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-                    fail "$path: unreadable line in a spec block: \"$line\""
-                }
-                regexp {^"(.*)"$} $value -> value
-                dict set row $key $value
-            }
+        foreach row [read_blocks $path spec] {
+            set row [dict merge {stretch false} $row]
             foreach key {name figure unit} {
                 if {![dict exists $row $key]} {
                     fail "$path: a spec block without $key"

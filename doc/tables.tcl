@@ -111,3 +111,50 @@ proc record {values path row where netlist} {
     }
     return $record
 }
+
+# [[KIND]] blocks of a TOML file, as dicts of their keys; strings lose their quotes, and
+# inline tables and arrays are kept as written. A line of another form inside such a block
+# fails, so an array split over lines must not stand in one. Other sections are skipped.
+proc read_blocks {path kind} {
+    set blocks {}
+    set section ""
+    set number 0
+    foreach line [split [slurp $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[([\w.]+)\]\]$} $line -> name] || [regexp {^\[([\w.]+)\]$} $line -> name]} {
+            if {$section eq $kind} {
+                lappend blocks $block
+            }
+            set section $name
+            set block {}
+            continue
+        }
+        set quoted {"((?:[^"\\]|\\.)*)"}
+        set scalar {([-+]?[0-9][0-9_]*(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?|true|false)}
+        set inline {(\{[^{}]*\}|\[[^]]*\])}
+        set read 0
+        foreach form [list $quoted $scalar $inline] {
+            if {[regexp "^(\\w+)\\s*=\\s*$form\\s*(?:#.*)?\$" $line -> key value]} {
+                set read 1
+                break
+            }
+        }
+        if {!$read && $section eq $kind} {
+            fail "$path:$number: cannot read \"$line\""
+        }
+        if {$section eq $kind} {
+            if {[dict exists $block $key]} {
+                fail "$path:$number: $key is given twice in one \[\[$kind\]\] block"
+            }
+            dict set block $key $value
+        }
+    }
+    if {$section eq $kind} {
+        lappend blocks $block
+    }
+    return $blocks
+}
