@@ -85,8 +85,9 @@ current. With Gsw the conductance of one unit and gout = gds2 + gds4,
 
     Av(code) = gm1 / (gout + 2 (7 - code) Gsw)
 
-so 1/Av rises in equal steps as the code falls. The step in dB is largest from code 6 to code 7
-(about 12 dB) and smallest from code 0 to code 1 (about 1.3 dB). The table "Gain law" in the
+so 1/Av rises in equal steps as the code falls. In the sign-off's extracted gains at tt (table
+"Gain at every code") the step is largest from code 6 to code 7 (12.06 dB) and smallest from
+code 0 to code 1 (1.29 dB). The table "Gain law" in the
 results fits the two constants to the extracted gains at codes 7 and 6 at each corner and
 compares the other codes with the law.
 
