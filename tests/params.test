@@ -174,4 +174,28 @@ test grid-units {um to grid and back} -body {
     list [filpair::grid_units 0.42] [filpair::um 84] [filpair::grid_units 1.005] [filpair::um -29]
 } -result {84 0.42 201 -0.145}
 
+# ring options named as the caller gave them
+foreach {primitive call} {
+    cc_pair {filpair::cc_pair -w 4 -l 1 -fingers 8}
+    mirror_load {filpair::mirror_load -w 4 -l 1 -fingers 8}
+    tail_mirror {filpair::tail_mirror -w 4 -l 1 -ratio 4}
+    switch_bank {filpair::switch_bank}
+} {
+    test $primitive-ring-width-past "ring width one grid step under the least" -body {
+        refused [list {*}$call -ring_width 0.285] {*parameter ring_width must be at least 0.29*}
+    } -result refused
+    test $primitive-ring-width-under "ring width of 0.2 um is refused by its own name" -body {
+        refused [list {*}$call -ring_width 0.2] {*parameter ring_width must*}
+    } -result refused
+    test $primitive-ring-gap-past "ring gap one grid step under the least" -body {
+        refused [list {*}$call -ring_gap 0.295] {*parameter ring_gap must be at least 0.3*}
+    } -result refused
+}
+test gain_cell-ring-width-under {gain cell ring width of 0.2 um is refused by its own name} -body {
+    refused {filpair::gain_cell -table nofile -ring_width 0.2} {*parameter ring_width must be at least 0.29*}
+} -result refused
+test gain_cell-ring-gap-under {gain cell ring gap under the least} -body {
+    refused {filpair::gain_cell -table nofile -ring_gap 0.295} {*parameter ring_gap must be at least 0.3*}
+} -result refused
+
 cleanupTests

@@ -6,7 +6,7 @@ proc filpair::cc_pair_defaults {} {
 
 proc filpair::cc_pair_check {who arglist} {
     set p [options $who [cc_pair_defaults] $arglist]
-    matched_check $who $p p
+    matched_check $who $p
     # Each row holds half of each device in runs of even length, which takes a multiple of 4.
     require_count $who fingers [dict get $p fingers] 1 4
     return $p

@@ -93,8 +93,7 @@ proc filpair::gain_cell_check {who arglist} {
     dict with p {}
     require_number $who band_gap $band_gap 0.5
     require_number $who row_gap $row_gap 1.0
-    require_number $who ring_gap $ring_gap 0.3
-    guard_ring_check $who [list -box {0 0 1 1} -type p -width $ring_width]
+    ring_check $who $ring_width $ring_gap
     return $p
 }
 

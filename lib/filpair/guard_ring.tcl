@@ -4,11 +4,16 @@ proc filpair::guard_ring_defaults {} {
     return {box ? type ? width 0.34 net auto}
 }
 
+proc filpair::guard_ring_width_min {} {
+    variable rule
+    return [expr {$rule(licon.1) + 2 * $rule(licon.5c)}]
+}
+
 proc filpair::guard_ring_check {who arglist} {
     set p [options $who [guard_ring_defaults] $arglist]
     dict with p {}
     require_choice $who type $type {n p}
-    require_number $who width $width [expr {$filpair::rule(licon.1) + 2 * $filpair::rule(licon.5c)}]
+    require_size $who width $width [guard_ring_width_min]
     if {[llength $box] != 4} {
         error "$who: parameter box must be four numbers x0 y0 x1 y1, got \"$box\""
     }
@@ -23,6 +28,12 @@ proc filpair::guard_ring_check {who arglist} {
         dict set p net [expr {$type eq "p" ? "vss" : "vdd"}]
     }
     return $p
+}
+
+# the ring options of a primitive that draws its own ring
+proc filpair::ring_check {who ring_width ring_gap} {
+    require_size $who ring_width $ring_width [guard_ring_width_min]
+    require_size $who ring_gap $ring_gap 0.3
 }
 
 proc filpair::guard_ring {args} {

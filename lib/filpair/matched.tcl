@@ -1,15 +1,14 @@
 namespace eval filpair {}
 
 # checks of every matched primitive
-proc filpair::matched_check {who p ring_type} {
+proc filpair::matched_check {who p} {
     dict with p {}
     require_width $who $w
     require_length $who $l
     require_count $who dummies $dummies
     require_number $who x $x -1e6
     require_number $who y $y -1e6
-    require_number $who ring_gap $ring_gap 0.3
-    guard_ring_check $who [list -box {0 0 1 1} -type $ring_type -width $ring_width]
+    ring_check $who $ring_width $ring_gap
 }
 
 # rows sharing one source channel

@@ -6,7 +6,7 @@ proc filpair::mirror_load_defaults {} {
 
 proc filpair::mirror_load_check {who arglist} {
     set p [options $who [mirror_load_defaults] $arglist]
-    matched_check $who $p n
+    matched_check $who $p
     require_count $who fingers [dict get $p fingers] 1 4
     return $p
 }

@@ -37,7 +37,7 @@ proc filpair::options {who defaults arglist} {
     return $result
 }
 
-proc filpair::require_number {who name value min {unit um}} {
+proc filpair::require_number {who name value min {unit um} {max ""}} {
     if {![string is double -strict $value]} {
         error "$who: parameter $name must be a number, got \"$value\""
     }
@@ -48,14 +48,31 @@ proc filpair::require_number {who name value min {unit um}} {
     if {$value < $min - 1e-9} {
         error "$who: parameter $name must be at least [format %.6g $min] $unit, got $value"
     }
+    if {$max ne "" && $value > $max + 1e-9} {
+        error "$who: parameter $name must be at most [format %.6g $max] $unit, got $value"
+    }
 }
 
-proc filpair::require_count {who name value {even 0} {multiple 1}} {
-    if {![string is integer -strict $value]} {
+# a size that would be snapped in the layout and copied unsnapped into a schematic
+proc filpair::require_size {who name value min {max ""}} {
+    variable grid
+    require_number $who $name $value $min um $max
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$who: parameter $name must be on the $grid um grid, got $value"
+    }
+}
+
+proc filpair::require_count {who name value {even 0} {multiple 1} {max ""}} {
+    # decimal only, since Tcl reads 0x10 as 16 and 010 as 8
+    if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
         error "$who: parameter $name must be a whole number, got \"$value\""
     }
     if {$value < 1} {
         error "$who: parameter $name must be positive, got $value"
+    }
+    if {$max ne "" && $value > $max} {
+        error "$who: parameter $name must be at most $max, got $value"
     }
     if {$even && $value % 2} {
         error "$who: parameter $name must be even, got $value"
@@ -71,14 +88,14 @@ proc filpair::require_choice {who name value choices} {
     }
 }
 
-proc filpair::require_width {who value} {
+proc filpair::require_width {who value {max ""} {name w}} {
     variable device_min
-    require_number $who w $value $device_min(w)
+    require_size $who $name $value $device_min(w) $max
 }
 
-proc filpair::require_length {who value} {
+proc filpair::require_length {who value {max ""} {name l}} {
     variable device_min
-    require_number $who l $value $device_min(l)
+    require_size $who $name $value $device_min(l) $max
 }
 
 # grid conversions

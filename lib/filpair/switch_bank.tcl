@@ -19,8 +19,7 @@ proc filpair::switch_bank_check {who arglist} {
     require_number $who linv $linv $device_min(l)
     require_number $who x $x -1e6
     require_number $who y $y -1e6
-    require_number $who ring_gap $ring_gap 0.3
-    guard_ring_check $who [list -box {0 0 1 1} -type p -width $ring_width]
+    ring_check $who $ring_width $ring_gap
     return $p
 }
 

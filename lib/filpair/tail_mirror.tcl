@@ -6,7 +6,7 @@ proc filpair::tail_mirror_defaults {} {
 
 proc filpair::tail_mirror_check {who arglist} {
     set p [options $who [tail_mirror_defaults] $arglist]
-    matched_check $who $p p
+    matched_check $who $p
     # Each side of MB holds N tail fingers in one run, which must be even to end on vss.
     require_count $who ratio [dict get $p ratio] 1
     return $p
