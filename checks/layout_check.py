@@ -42,8 +42,7 @@ def um(value, dbu):
     return "0" if text in ("", "-0") else text
 
 
-# Boolean results come out unmerged, and min_coherence keeps corners that only touch from
-# closing a ring.
+# boolean results come out unmerged; min_coherence keeps corners that only touch from closing a ring
 def merged(region):
     region = region.dup()
     region.min_coherence = True
@@ -56,7 +55,7 @@ def read_layout(path):
         raise CheckError("%s: no such file" % path)
     with open(path, "rb") as handle:
         head = handle.read(len(GDS_HEADER))
-    # KLayout guesses the format from the content and could take a text file for another one.
+    # klayout guesses the format from the content and could read a text file as some other one
     if head != GDS_HEADER:
         raise CheckError("%s: not a GDS file" % path)
     layout = db.Layout()
@@ -144,7 +143,7 @@ class Row:
     def matched(self):
         active = [device for device in self.devices if not device["dummy"]]
         gates = {device["gate"] for device in active}
-        # Source and drain are interchangeable, so drains are compared as pairs of nets.
+        # drains as pairs of nets, since source and drain swap
         channels = {frozenset(device["channel"]) for device in active}
         return len(gates) >= 2 or len(channels) >= 2
 

@@ -145,7 +145,7 @@ foreach row $rows {
             if {[dict get $record unit] ne $unit} {
                 fail "$path: $row at $corner is in [dict get $record unit], the extracted tt in $unit"
             }
-            lappend line [format %.4g [dict get $record value]]
+            lappend line [number [dict get $record value] $unit]
         }
         lappend cells $line
     }

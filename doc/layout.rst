@@ -15,8 +15,8 @@ that names the file and, where there is one, the line, and no GDS is written.
 .. image:: figures/gain_cell_layout.png
    :width: 100%
 
-The picture is rendered from the built GDS by doc/figures/render_layout.py in KLayout's batch
-mode, with the kit's layer colours (``make layout-picture``).
+The picture is rendered from the built GDS by doc/figures/render_layout.py, which runs under
+$PYTHON_EXE with the klayout Python module and the kit's layer colours (``make layout-picture``).
 
 Floorplan
 ---------

@@ -13,17 +13,6 @@ set config signoff/filpair.toml
 set tool summary_table
 source [file join $root doc tables.tcl]
 
-# decimals by unit; a fixed count keeps a whole-unit change visible to the last-digit check
-set decimals {dB 2 MHz 2 nV/rtHz 2 uA 1 mV 3 uS 1 V 3 um2 1}
-
-proc number {value unit} {
-    global decimals
-    if {![dict exists $decimals $unit]} {
-        fail "no decimals set for the unit $unit"
-    }
-    return [format %.[dict get $decimals $unit]f $value]
-}
-
 # the [[spec]] blocks of the limits file, then the project's own in the configuration
 proc spec_rows {paths} {
     set rows {}

@@ -1,5 +1,4 @@
-# table writing and values.csv reading shared by the document generators; each sets tool first
-
+# the caller sets tool
 proc fail {message} {
     puts stderr "$::tool: $message"
     exit 1
@@ -31,6 +30,20 @@ proc figure {text name path} {
         fail "no $name in $path"
     }
     return [lindex $found 1]
+}
+
+# decimals by unit; a fixed count keeps a whole-unit change visible to the last-digit check
+set decimals {dB 2 MHz 2 nV/rtHz 2 uA 1 mV 3 uS 1 V 3 um2 1}
+
+proc number {value unit} {
+    global decimals
+    if {![dict exists $decimals $unit]} {
+        fail "no decimals set for the unit $unit"
+    }
+    if {![is_number $value]} {
+        fail "\"$value\" is not a number in $unit"
+    }
+    return [format %.[dict get $decimals $unit]f $value]
 }
 
 proc table {header rows} {

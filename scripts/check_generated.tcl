@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# -last-digit lets each number differ by one unit in its last printed digit, for tables of
+# -last-digit lets each decimal number differ by one unit in its last printed digit, for tables of
 # figures from Magic's resistance extraction, which wires a net's pieces in another order from
 # one run to the next and so moves a figure by a few parts in 100,000.
 set tolerant [expr {[lindex $argv 0] eq "-last-digit"}]
@@ -39,7 +39,8 @@ proc same_line {old new} {
         if {[regexp {^=+$} $a] && [regexp {^=+$} $b]} {
             continue
         }
-        set number {^-?[0-9]+(\.[0-9]+)?$}
+        # a whole number is a count, never a rounded figure
+        set number {^-?[0-9]+\.[0-9]+$}
         if {![regexp $number $a] || ![regexp $number $b]} {
             return 0
         }

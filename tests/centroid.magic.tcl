@@ -29,7 +29,7 @@ proc centroids {cell parameters} {
     set lines [split [read $channel] \n]
     close $channel
 
-    # Fields 3 to 6 of a device line are its corners, followed by l=, w=, the substrate and the gate.
+    # device line: corners in fields 3 to 6, then l=, w=, substrate and gate
     set sums {}
     foreach line $lines {
         if {![string match "device msubckt sky130_fd_pr__nfet_01v8 *" $line]} {
@@ -59,9 +59,9 @@ proc centroids {cell parameters} {
     return $result
 }
 
-# At a pitch of 1.28 um, A holds gates 1, 2, 7 and 8 of the upper row and B gates 3 to 6, so
-# both average gate 4.5 and sit at x = 4.5 * 1.28 + 0.14 + 0.5 = 6.4 um. The rows are centred
-# at y = 2 um and -2.55 um, which puts both devices and the dummies at y = -0.275 um.
+# hand calculation: at a pitch of 1.28 um, A holds gates 1, 2, 7 and 8 of the upper row and B
+# gates 3 to 6, so both average gate 4.5 at x = 4.5 * 1.28 + 0.14 + 0.5 = 6.4 um; rows centred
+# at y = 2 um and -2.55 um put both devices and the dummies at y = -0.275 um
 test centroid-eight {eight-finger pair against the hand calculation} -body {
     centroids cc_w4 {-w 4 -l 1 -fingers 8}
 } -result {ga {8 6.4 -0.275} gb {8 6.4 -0.275} s {4 6.4 -0.275}}

@@ -182,7 +182,7 @@ test rows-at-corners {each row's value sits under its own corner and netlist} -b
     lassign [run [fake_run good]] failed text
     list $failed [list {*}[table_line $text gain_top dB extracted]] [list {*}[table_line $text gain_top dB schematic]] \
         [list {*}[table_line $text cmrr dB extracted]] [list {*}[table_line $text cmrr dB schematic]]
-} -result {0 {gain_top dB extracted 111 112 113 114 115 116 117} {gain_top dB schematic 211 212 213 214 215 216 217} {cmrr dB extracted 161 162 163 164 165 166 167} {cmrr dB schematic 261 262 263 264 265 266 267}}
+} -result {0 {gain_top dB extracted 111.00 112.00 113.00 114.00 115.00 116.00 117.00} {gain_top dB schematic 211.00 212.00 213.00 214.00 215.00 216.00 217.00} {cmrr dB extracted 161.00 162.00 163.00 164.00 165.00 166.00 167.00} {cmrr dB schematic 261.00 262.00 263.00 264.00 265.00 266.00 267.00}}
 test rows-every-cell {every row on both netlists, against its encoded values} -body {
     lassign [run [fake_run good]] failed text
     set wrong {}
@@ -192,7 +192,7 @@ test rows-every-cell {every row on both netlists, against its encoded values} -b
         foreach source {1 2} netlist {extracted schematic} {
             set expected [list $row dB $netlist]
             for {set c 1} {$c <= 7} {incr c} {
-                lappend expected [row_value $source $r $c]
+                lappend expected [format %.2f [row_value $source $r $c]]
             }
             if {[list {*}[table_line $text $row dB $netlist]] ne $expected} {
                 lappend wrong "$row $netlist"
@@ -303,7 +303,7 @@ test run-folder-slash {a run folder given with a trailing slash finds its schema
     set folder [fake_run slash]
     list [catch {exec tclsh [file join $root doc datasheet_tables.tcl] $folder/ [file join $folder out.rst] [file join $folder limits.toml] 2>@1}] \
         [list {*}[table_line [slurp [file join $folder out.rst]] gain_top dB schematic]]
-} -result {0 {gain_top dB schematic 211 212 213 214 215 216 217}}
+} -result {0 {gain_top dB schematic 211.00 212.00 213.00 214.00 215.00 216.00 217.00}}
 
 # samples 1, 2, 3 and 6: mean 3, sigma sqrt((4 + 1 + 0 + 9) / 3) = 2.160
 # schematic samples 2, 4, 6 and 12: mean 6, sigma sqrt((16 + 4 + 0 + 36) / 3) = 4.320
@@ -535,6 +535,54 @@ test schematic-garbled-gain {a schematic log without one code} -body {
     set path [file join $folder.sim.ac spec ac ss_hot run.log]
     spit $path [regsub -line {^gain_db_code6 = .*\n} [slurp $path] ""]
     refused $folder {*sim.ac/spec/ac/ss_hot/run.log: no gain at code 6}
+} -result refused
+
+# a committed copy with one figure moved, held by the last-digit check against the fresh table
+proc moved {text pattern step} {
+    if {![regexp -line -indices $pattern $text -> place]} {
+        error "no match for $pattern"
+    }
+    lassign $place first last
+    set old [string range $text $first $last]
+    set point [string first . $old]
+    set digits [expr {$point < 0 ? 0 : [string length $old] - $point - 1}]
+    set digits [expr {max($digits, [string first . $step] < 0 ? 0 : [string length $step] - [string first . $step] - 1)}]
+    return [string replace $text $first $last [format %.${digits}f [expr {$old + $step}]]]
+}
+
+proc last_digit_check {name pattern step} {
+    global root work
+    lassign [run [fake_run $name]] failed text
+    if {$failed} {
+        return "generator failed: $text"
+    }
+    set folder [file join $work $name.check]
+    file delete -force $folder
+    spit [file join $folder fresh doc datasheet_tables.rst] $text
+    spit [file join $folder doc datasheet_tables.rst] [moved $text $pattern $step]
+    set failed [catch {exec sh -c "cd [list $folder] && tclsh [list [file join $root scripts check_generated.tcl]] -last-digit fresh doc/datasheet_tables.rst" 2>@1} output]
+    return [expr {$failed ? "refused" : "accepted"}]
+}
+
+test last-digit-whole-unit {a row figure one whole unit up in the committed copy} -body {
+    last_digit_check whole_unit {^gain_top\s+dB\s+extracted\s+(\S+)} 1
+} -result refused
+test last-digit-tenth {a row figure a tenth up in the committed copy} -body {
+    last_digit_check tenth {^gain_top\s+dB\s+extracted\s+(\S+)} 0.1
+} -result refused
+test last-digit-hundredth {a row figure one hundredth up, the one unit that the check takes} -body {
+    last_digit_check hundredth {^gain_top\s+dB\s+extracted\s+(\S+)} 0.01
+} -result accepted
+test last-digit-samples {the offset sample count one up in the committed copy} -body {
+    last_digit_check samples {^extracted\s+(\d+)\s} 1
+} -result refused
+test rows-unit-without-decimals {a row in a unit that has no decimals set} -body {
+    set folder [fake_run nounit]
+    set path [file join $folder spec values.csv]
+    spit $path [string map {",dB,layout" ",dBx,layout"} [slurp $path]]
+    set schematic [file join $folder.sim.ac spec values.csv]
+    spit $schematic [string map {",dB,schematic" ",dBx,schematic"} [slurp $schematic]]
+    refused $folder {*no decimals set for the unit dBx*}
 } -result refused
 
 cleanupTests

@@ -84,9 +84,12 @@ test digit-two-up {the fresh figure two units higher} -body {
 test digit-two-down {the fresh figure two units lower} -body {
     lindex [compare digit_two_down [list t.rst [table_with 77.62]] [list t.rst $table] -last-digit] 0
 } -result 1
-test digit-trimmed {a figure printed without its trailing zero} -body {
-    lindex [compare digit_trimmed [list t.rst [table_with 41 ==]] [list t.rst [table_with 41.01]] -last-digit] 0
-} -result 0
+test digit-whole-number {a whole number is a count, held exactly against a decimal figure} -body {
+    lindex [compare digit_whole [list t.rst [table_with 41 ==]] [list t.rst [table_with 41.01]] -last-digit] 0
+} -result 1
+test digit-count {a count one up} -body {
+    lindex [compare digit_count [list t.rst [table_with 30 ==]] [list t.rst [table_with 31 ==]] -last-digit] 0
+} -result 1
 test digit-trimmed-past {a trimmed figure two units off} -body {
     lindex [compare digit_trimmed_past [list t.rst [table_with 41 ==]] [list t.rst [table_with 41.02]] -last-digit] 0
 } -result 1

@@ -34,7 +34,7 @@ proc check {args} {
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return [list error $output]
         }
-        # Tcl's exec appends a line of its own on a non-zero exit.
+        # exec's own line on a non-zero exit
         regsub {\nchild process exited abnormally$} $output {} output
         return [list [lindex $code 2] {*}[split $output \n]]
     }
@@ -47,7 +47,7 @@ proc write_file {path text} {
     close $f
 }
 
-# The smallest pair's lower row lies 0.55 um of channel and 0.42 um of width below the upper one.
+# smallest pair: lower row 0.55 um of channel and 0.42 um of width below the upper one
 set upper "NMOS row at (-0.145, 0) um, 6 devices"
 set lower "NMOS row at (-0.145, -0.97) um, 6 devices"
 
@@ -182,7 +182,7 @@ test usage-extra {three arguments} -body {
     check $clean pair_clean more
 } -result {2 {layout check: usage: layout_check.py [--rows] GDS [CELL]}}
 test no-klayout {a python without the klayout module} -body {
-    # Python's -S leaves out the site packages, where the klayout module is installed.
+    # -S leaves out the site packages, which hold the klayout module
     set result [catch {exec $python -S $checker $clean 2>@1} output options]
     list $result [lindex [dict get $options -errorcode] 2] [string match "layout check: the klayout module cannot be loaded*" $output]
 } -result {1 2 1}
@@ -208,9 +208,9 @@ foreach cell [dict keys $test_cells] {
     } -result {0 2 1}
 }
 
-# Eight fingers give the rows dAABBBBAAd and dBBAAAABBd, each with ten gates and two gate nets.
-# The diffusion starts 0.085 + 0.06 um left of the first contact column, and the lower row lies
-# 0.55 um of channel and 4 um of width below the upper one.
+# hand count: eight fingers give the rows dAABBBBAAd and dBBAAAABBd, ten gates and two gate nets
+# each; diffusion from 0.085 + 0.06 um left of the first contact column, lower row 0.55 um of
+# channel and 4 um of width below the upper one
 test hand-cc_pair_w4_l1_f8 {rows of the eight-finger pair against the hand count} -body {
     check --rows [file join $root build gds cc_pair_w4_l1_f8.gds]
 } -result [list 0 \

@@ -9,7 +9,9 @@ if len(sys.argv) != 3:
 gds, png = sys.argv[1:]
 if not os.path.isfile(gds):
     sys.exit(f"render_layout: no layout {gds}")
-pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+pdk = os.environ.get("PDK_ROOT")
+if not pdk:
+    sys.exit("render_layout: PDK_ROOT is not set")
 layers = os.path.join(pdk, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 if not os.path.isfile(layers):
     sys.exit(f"render_layout: no layer properties {layers}")
