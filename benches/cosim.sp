@@ -48,33 +48,47 @@ end
 let half = 0.9
 let transient = vector(8)
 let order = vector(8)
+let out_of_order = 0
 let window_index = 0
 while window_index lt 8
   let start = window_index * window + settle
   let stop = (window_index + 1) * window
   let sample = stop - 1u
+  let given_at = window_index * window + 0.5u
 
   * a measure that fails leaves its sentinel of -1, and the run ends
   let bit0 = -1
   let bit1 = -1
   let bit2 = -1
+  let given0 = -1
+  let given1 = -1
+  let given2 = -1
   let out_rms = -1
   let in_rms = -1
   meas tran bit0 find v(code0) at=$&sample
   meas tran bit1 find v(code1) at=$&sample
   meas tran bit2 find v(code2) at=$&sample
+  meas tran given0 find v(data0) at=$&given_at
+  meas tran given1 find v(data1) at=$&given_at
+  meas tran given2 find v(data2) at=$&given_at
   meas tran out_mean avg v(out) from=$&start to=$&stop
   meas tran in_mean avg v(inp) from=$&start to=$&stop
   let out_swing = v(out) - out_mean
   let in_swing = v(inp) - in_mean
   meas tran out_rms rms out_swing from=$&start to=$&stop
   meas tran in_rms rms in_swing from=$&start to=$&stop
-  let measured = (bit0 ge 0) * (bit1 ge 0) * (bit2 ge 0) * (out_rms ge 0) * (in_rms ge 0)
+  let measured = (bit0 ge 0) * (bit1 ge 0) * (bit2 ge 0) * (given0 ge 0) * (given1 ge 0) * (given2 ge 0)
+  let measured = measured * (out_rms ge 0) * (in_rms ge 0)
   if measured eq 0
-    echo "error: window $&window_index: a code bit or an amplitude could not be measured"
+    echo "error: window $&window_index: a code bit, a data bit or an amplitude could not be measured"
     quit 1
   end
   let loaded = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half)
+
+  * the code at the cell against the data that the register was given for this window
+  let given = (given0 gt half) + 2 * (given1 gt half) + 4 * (given2 gt half)
+  let out_of_order = out_of_order + (loaded ne given)
+
   let out_amplitude = sqrt(2) * out_rms
   let in_amplitude = sqrt(2) * in_rms
   if out_amplitude lt 1e-4
@@ -109,6 +123,7 @@ if missing gt 0
   echo "error: the register did not load each code once"
   quit 1
 end
+echo "codes_out_of_order = $&out_of_order"
 
 * small-signal gain at the sine's frequency, code pins set directly; the figures cross from the
 * transient's plot to each ac plot as strings

@@ -146,6 +146,7 @@ proc judge {side cycles codes path} {
     if {[llength $codes] != [llength $cycles]} {
         lappend problems "$side: [llength $codes] cycles recorded for [llength $cycles] in $path"
     }
+    set previous ""
     foreach cycle $cycles code $codes {
         if {$cycle eq "" || $code eq ""} {
             break
@@ -155,11 +156,26 @@ proc judge {side cycles codes path} {
         if {$loaded ne $expected} {
             lappend problems "$side: $path:$number: code $loaded after the edge, expected $expected"
         }
+
+        # the code may move before the edge only under reset, and then to 000 at once
         if {$reset && $held ne "000"} {
             lappend problems "$side: $path:$number: code $held before the edge under reset, expected 000"
+        } elseif {!$reset && $held ne $previous} {
+            lappend problems "$side: $path:$number: code $held before the edge, expected $previous from the line before"
         }
+        set previous $expected
     }
     return $problems
+}
+
+# the first line of a tool's output that names an error, or else its last line
+proc error_line {text} {
+    set lines [split [string trim $text] \n]
+    set found [lsearch -inline -regexp $lines {(?i)error}]
+    if {$found eq ""} {
+        set found [lindex $lines end]
+    }
+    return [string trim $found]
 }
 
 proc run_yosys {rtl work} {
@@ -177,7 +193,7 @@ proc run_yosys {rtl work} {
         return "yosys: a latch is inferred in $rtl: [lindex $latches 0]"
     }
     if {$status} {
-        return "yosys: synthesis of $rtl failed: [lindex [split [string trim $output] \n] end]"
+        return "yosys: synthesis of $rtl failed: [error_line [expr {$text ne "" ? $text : $output}]]"
     }
     return ""
 }
@@ -185,7 +201,7 @@ proc run_yosys {rtl work} {
 proc run_icarus {rtl bench vectors work} {
     set binary [file join $work code_register_tb.vvp]
     if {[catch {exec iverilog -g2012 -o $binary $rtl $bench 2>@1} output]} {
-        return [list "icarus: $bench does not compile: $output" {}]
+        return [list [list "icarus: $bench does not compile: [error_line $output]"] {}]
     }
     set status [catch {exec vvp -n $binary +vectors=$vectors 2>@1} text]
     set f [open [file join $work icarus.log] w]
@@ -193,7 +209,7 @@ proc run_icarus {rtl bench vectors work} {
     close $f
     set problems {}
     if {![regexp -line {^(\d+) passed, (\d+) failed$} $text -> passed failed]} {
-        lappend problems "icarus: no count printed ([lindex [split [string trim $text] \n] end])"
+        lappend problems "icarus: no count printed ([error_line $text])"
     } else {
         puts "icarus: $passed passed, $failed failed"
     }
@@ -215,10 +231,15 @@ proc run_ngspice {cycles model work} {
     close $f
     set status [catch {exec sh -c "cd '$folder' && ngspice -b register.sp > run.log 2>&1"} output]
     if {$status} {
-        return [list "ngspice: the register deck failed, see $folder/run.log" {}]
+        set log ""
+        if {![catch {open [file join $folder run.log]} f]} {
+            set log [read $f]
+            close $f
+        }
+        return [list [list "ngspice: the register deck failed ([error_line $log]), see $folder/run.log"] {}]
     }
     if {[catch {ngspice_codes [file join $folder codes.txt] [llength $cycles]} codes]} {
-        return [list "ngspice: $codes" {}]
+        return [list [list "ngspice: $codes"] {}]
     }
     return [list {} $codes]
 }

@@ -33,7 +33,7 @@ proc figure {text name path} {
 }
 
 # decimals by unit; a fixed count keeps a whole-unit change visible to the last-digit check
-set decimals {dB 2 MHz 2 nV/rtHz 2 uA 1 mV 3 uS 1 V 3 um2 1}
+set decimals {dB 2 MHz 2 nV/rtHz 2 uA 1 mV 3 uS 1 V 3 um2 1 codes 0}
 
 proc number {value unit} {
     global decimals

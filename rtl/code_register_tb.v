@@ -28,6 +28,7 @@ module code_register_tb;
     reg     [2:0] expected;
     reg     [2:0] held;
     reg     [2:0] loaded;
+    reg     [2:0] previous;
 
     // splits a line into at most four fields; returns the count, or 5 for more
     function automatic integer split(input string text);
@@ -115,13 +116,14 @@ module code_register_tb;
             #15 clk = 1'b0;
             #10;
 
-            // an asserted reset must clear the code before the clock edge
-            if (loaded !== expected || (reset && held !== 3'b000)) begin
+            // an asserted reset clears the code before the edge, and otherwise it holds the last code
+            if (loaded !== expected || (reset && held !== 3'b000) || (!reset && held !== previous)) begin
                 failed = failed + 1;
                 $display("%s:%0d: code %b before the edge and %b after it, expected %b", path, number, held, loaded, expected);
             end else begin
                 passed = passed + 1;
             end
+            previous = expected;
             cycles = cycles + 1;
         end
         $fclose(fd);

@@ -50,6 +50,14 @@ proc forward {} {
     return $forward_output
 }
 
+proc reverse {} {
+    global reverse_output
+    if {![info exists reverse_output]} {
+        set reverse_output [lindex [cosim_case reverse {"settle=5u reverse=0" "settle=5u reverse=1"}] 1]
+    }
+    return $reverse_output
+}
+
 # code, out_mv and in_mv of each window, in window order
 proc windows {output} {
     set rows {}
@@ -98,7 +106,7 @@ test cosim-hand-top {code 7 output amplitude is 0.1 mV times its ac gain within 
 # order of the codes
 test cosim-reverse {reverse=1 loads 7 down to 0 and gives the forward amplitudes within 0.1 dB, forward loads 0 to 7 with rising amplitude} -body {
     set ahead [windows [forward]]
-    set behind [lreverse [windows [lindex [cosim_case reverse {"settle=5u reverse=0" "settle=5u reverse=1"}] 1]]]
+    set behind [lreverse [windows [reverse]]]
     set problems {}
     if {[lsearch -all -inline -index 0 -subindices $ahead *] ne {0 1 2 3 4 5 6 7}} {
         lappend problems "forward codes: [lsearch -all -inline -index 0 -subindices $ahead *]"
@@ -127,6 +135,19 @@ test cosim-reverse {reverse=1 loads 7 down to 0 and gives the forward amplitudes
     set problems
 } -result {}
 
+test cosim-order-forward {codes loaded 0 to 7 reach the cell in that order} -body {
+    figure [forward] codes_out_of_order
+} -result 0
+test cosim-order-reverse {codes loaded 7 down to 0 reach the cell in that order} -body {
+    figure [reverse] codes_out_of_order
+} -result 0
+test cosim-outputs-swapped {register outputs 0 and 1 swapped at the cell put codes 1, 2, 5 and 6 out of order} -body {
+    set from "xregister clk rst_n load data0 data1 data2 loaded0 loaded1 loaded2 code_register"
+    set to "xregister clk rst_n load data0 data1 data2 loaded1 loaded0 loaded2 code_register"
+    set result [cosim_case outputs_swapped [list $from $to]]
+    list {*}[outcome $result] [figure [lindex $result 1] codes_out_of_order]
+} -result {0 {no error} 1 4}
+
 # output floor of 100 uV
 # Code 0 has a gain of about 4.78 at tt, so these amplitudes put its output about 1 percent
 # either side of the floor.
@@ -145,7 +166,10 @@ test cosim-code-twice {data2 held low, so codes 0 to 3 are loaded twice} -body {
 } -result {1 {error: the register did not load each code once} 0}
 test cosim-short-run {eight windows taken as 190 us, so the last window's sample is past the run} -body {
     outcome [cosim_case short_run {"let stop = 8 * window" "let stop = 7.6 * window"}]
-} -result {1 {error: window 7: a code bit or an amplitude could not be measured} 0}
+} -result {1 {error: window 7: a code bit, a data bit or an amplitude could not be measured} 0}
+test cosim-no-data-bit {a data bit that cannot be read ends the run} -body {
+    outcome [cosim_case no_data_bit {"find v(data1) at" "find v(nowhere) at"}]
+} -result {1 {error: window 0: a code bit, a data bit or an amplitude could not be measured} 0}
 test cosim-run-ends-early {transient stopped at 199.5 us, inside the last window} -body {
     outcome [cosim_case ends_early {"tran 100n $stop 0 100n" "tran 100n 199.5u 0 100n"}]
 } -result {1 {error: the transient ended at 0.0001995 s, inside the last window} 0}

@@ -33,7 +33,7 @@ proc differences {c} {
 }
 
 proc log_text {c args} {
-    set options [dict merge [list differences [differences $c] error {} codes {0 1 2 3 4 5 6 7}] $args]
+    set options [dict merge [list differences [differences $c] error {} codes {0 1 2 3 4 5 6 7} order 0] $args]
     set error [dict get $options error]
     if {$error eq ""} {
         set error [tcl::mathfunc::max {*}[dict get $options differences]]
@@ -52,6 +52,7 @@ proc log_text {c args} {
         append text "gain_ac_db_code$code = $ac\n"
         incr code
     }
+    append text "codes_out_of_order = [dict get $options order]\n"
     append text "gain_error_db = $error\n"
     return $text
 }
@@ -76,6 +77,9 @@ proc fake_run {name} {
         append csv "cosim_match,$corner,[tcl::mathfunc::max {*}[differences $c]],dB,layout\n"
         spit [log_path $folder $corner] [log_text $c]
     }
+    foreach corner $corners {
+        append csv "cosim_order,$corner,0,codes,layout\n"
+    }
     spit [csv_path $folder] $csv
     return $folder
 }
@@ -87,6 +91,9 @@ proc relog {folder corner args} {
     spit [log_path $folder $corner] [log_text $c {*}$args]
     if {[dict exists $args error]} {
         set_record $folder $corner [dict get $args error]
+    }
+    if {[dict exists $args order]} {
+        rewrite [csv_path $folder] "^cosim_order,$corner,\[^,\]*," "cosim_order,$corner,[dict get $args order],"
     }
 }
 
@@ -151,24 +158,24 @@ test good-every-corner {every corner's line in order, each cell from its own cor
     lassign [run [fake_run good]] failed text
     list $failed [join [corner_lines $text] \n]
 } -result [list 0 [join {
-    {tt 0.0010 20.001 20.000 107.250 1.000}
-    {ss_cold 0.0020 40.002 40.000 207.250 10.000}
-    {ss_hot 0.0030 60.003 60.000 307.250 100.000}
-    {ff_cold 0.0040 80.004 80.000 407.250 1000.000}
-    {ff_hot 0.0050 100.005 100.000 507.250 10000.000}
-    {sf 0.0060 120.006 120.000 607.250 100000.000}
-    {fs 0.0070 140.007 140.000 707.250 1000000.000}
+    {tt 0.0010 20.001 20.000 107.250 1.000 0}
+    {ss_cold 0.0020 40.002 40.000 207.250 10.000 0}
+    {ss_hot 0.0030 60.003 60.000 307.250 100.000 0}
+    {ff_cold 0.0040 80.004 80.000 407.250 1000.000 0}
+    {ff_hot 0.0050 100.005 100.000 507.250 10000.000 0}
+    {sf 0.0060 120.006 120.000 607.250 100000.000 0}
+    {fs 0.0070 140.007 140.000 707.250 1000000.000 0}
 } \n]]
 test good-written {the output file is written with its header} -body {
     set folder [fake_run written]
     lassign [run $folder] failed text
     list $failed [file exists [file join $folder out.rst]] \
-        [string match "*corner *largest difference (dB)*ac gain times input (mV)\n*" $text]
+        [string match "*corner *largest difference (dB)*ac gain times input (mV) codes out of order\n*" $text]
 } -result {0 1 1}
 
 # 0.1 mV in times 40 dB is 0.1 x 100 = 10 mV
 test good-hand-product {the last column against a hand calculation} -body {
-    lindex [accepted [fake_run hand] ss_cold] end
+    lindex [accepted [fake_run hand] ss_cold] 5
 } -result 10.000
 
 # largest difference in either order
@@ -328,11 +335,38 @@ test error-twice {a log with a second, different gain_error_db} -body {
     refused $folder {*gain_error_db is given 2 times in *ff_hot/run.log}
 } -result refused
 
+# codes out of order
+test order-shown {three windows out of order at ss_hot, in the log and in values.csv} -body {
+    set folder [fake_run order_shown]
+    relog $folder ss_hot order 3
+    lindex [accepted $folder ss_hot] end
+} -result 3
+test order-missing {a log without codes_out_of_order} -body {
+    set folder [fake_run order_missing]
+    rewrite [log_path $folder ff_cold] {^codes_out_of_order = .*\n} ""
+    refused $folder {no codes_out_of_order in */ff_cold/run.log}
+} -result refused
+test order-fraction {a count of 1.5 windows} -body {
+    set folder [fake_run order_fraction]
+    relog $folder sf order 1.5
+    refused $folder {*sf/run.log: codes_out_of_order is 1.5, not a count of windows}
+} -result refused
+test order-record-differs {values.csv gives 0 where the log gives 2} -body {
+    set folder [fake_run order_record]
+    spit [log_path $folder fs] [log_text 7 order 2]
+    refused $folder {*fs/run.log: codes_out_of_order is 2, values.csv gives 0}
+} -result refused
+test order-record-missing {no cosim_order record at tt} -body {
+    set folder [fake_run order_norecord]
+    rewrite [csv_path $folder] {^cosim_order,tt,.*\n} ""
+    refused $folder {*values.csv: no cosim_order at tt}
+} -result refused
+
 # top code found by its code, not its place
 test reversed-windows {codes 7 down to 0, the top code in window 0} -body {
     set folder [fake_run reversed]
     relog $folder tt codes {7 6 5 4 3 2 1 0}
     list [regexp -line {^window 0 code 7 } [slurp [log_path $folder tt]]] [accepted $folder tt]
-} -result {1 {tt 0.0010 20.001 20.000 107.250 1.000}}
+} -result {1 {tt 0.0010 20.001 20.000 107.250 1.000 0}}
 
 cleanupTests

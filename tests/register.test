@@ -47,10 +47,13 @@ proc run_check {name args} {
     return [list $status $output]
 }
 
-proc run_icarus_alone {name path} {
+proc run_icarus_alone {name path {rtl ""}} {
     global root work
+    if {$rtl eq ""} {
+        set rtl [file join $root rtl code_register.v]
+    }
     set binary [file join $work $name.vvp]
-    exec iverilog -g2012 -o $binary [file join $root rtl code_register.v] [file join $root rtl code_register_tb.v]
+    exec iverilog -g2012 -o $binary $rtl [file join $root rtl code_register_tb.v]
     set status [catch {exec vvp -n $binary +vectors=$path 2>@1} output]
     return [list $status [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $output] end] \
         [lindex [regexp -all -inline -line {^FATAL: .*: (.*)$} $output] end]]
@@ -187,6 +190,12 @@ test judge-slow-reset {a code not cleared before the edge under reset names the 
 test judge-undefined {an undefined bit never matches} -body {
     judge ngspice $three {{000 000} {000 1x1} {000 000}} v.vec
 } -result {{ngspice: v.vec:2: code 1x1 after the edge, expected 101}}
+test judge-early-change {a code that moves before the edge without a reset names the line} -body {
+    judge icarus $three {{000 000} {101 101} {000 000}} v.vec
+} -result {{icarus: v.vec:2: code 101 before the edge, expected 000 from the line before}}
+test judge-early-hold {a code that moves before the edge on a hold names the line} -body {
+    judge ngspice {{1 1 0 000 000} {2 0 1 101 101} {3 0 0 110 101}} {{000 000} {000 101} {110 101}} v.vec
+} -result {{ngspice: v.vec:3: code 110 before the edge, expected 101 from the line before}}
 test judge-too-few {fewer recorded cycles than lines is a problem} -body {
     judge icarus $three {{000 000} {000 101}} v.vec
 } -result {{icarus: 2 cycles recorded for 3 in v.vec}}
@@ -198,9 +207,10 @@ test icarus-lines {the Icarus log is read in order} -body {
 test icarus-passes {the committed file passes and the count is printed} -body {
     run_icarus_alone pass $vectors
 } -result {0 {77 passed, 0 failed} {}}
+# a wrong expected code also fails the next line, whose code before the edge is held to it
 test icarus-mismatch {one wrong expected code exits non-zero after the count} -body {
     run_icarus_alone wrong [edited_vectors wrong_icarus 5 "0 1 001 011"]
-} -result {1 {76 passed, 1 failed} {code mismatch}}
+} -result {1 {75 passed, 2 failed} {code mismatch}}
 test icarus-missing {a missing file exits non-zero} -body {
     run_icarus_alone missing [file join $work absent.vec]
 } -result {1 {} {missing vector file}}
@@ -213,6 +223,25 @@ test icarus-five-fields {a line of five fields exits non-zero} -body {
 test icarus-no-reset-first {a file that does not start with a reset exits non-zero} -body {
     run_icarus_alone noreset [case_file noreset_icarus.vec "0 1 101 101\n"]
 } -result {1 {} {garbled vector file}}
+
+# timing of the XSPICE model
+test timing-figures {delays, set-up times, recovery and start state within 2 ps of the register's manual} -body {
+    set folder [file join $work timing]
+    file mkdir $folder
+    spit [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set output [exec sh -c "cd $folder && ngspice -b [file join $root benches code_register_timing.sp]" 2>@1]
+    set problems {}
+    foreach {name manual} {start_code 0 clock_to_rise_ns 2.25 clock_to_fall_ns 2.25 reset_to_pin_ns 2.35
+            setup_data_rise_ns 0.2 setup_data_fall_ns 0.2 setup_load_rise_one_ns 0.2 setup_load_rise_zero_ns 0.3
+            setup_load_fall_ns 0.2 recovery_reset_ns 0.105} {
+        set value missing
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![string is double -strict $value]
+                || abs($value - $manual) > 0.002} {
+            lappend problems "$name $value"
+        }
+    }
+    set problems
+} -result {}
 
 # the whole check
 test check-passes {the committed register, model and file pass} -body {
@@ -250,6 +279,41 @@ test check-silent-testbench {a testbench that prints its count but no cycle line
     set silent [case_file silent_tb.v [string map [list $line ""] $bench]]
     lassign [run_check silent -bench $silent] status output
     list $status [regexp {icarus: 77 passed, 0 failed} $output] [regexp {icarus: 0 cycles recorded for 77} $output]
+} -result {1 1 1}
+test testbench-pass-through {the testbench alone counts the pass-through register's early codes as failures} -body {
+    lassign [run_icarus_alone pass_through_tb $vectors [file join $root tests cases code_register_pass_through.v]] status count why
+    list $status [regexp {^\d+ passed, [1-9]\d* failed$} $count] $why
+} -result {1 1 {code mismatch}}
+test check-pass-through {a register that passes data through while load is high fails on both sides} -body {
+    set model [slurp [file join $root benches code_register.inc]]
+    set line {adac [dcode0 dcode1 dcode2] [code0 code1 code2] register_dac}
+    if {[string first $line $model] < 0} {
+        error "the output bridge is not in the model"
+    }
+    set through [list {apass [dload drst_n] dpass register_and} {ablock dpass dblock register_inverter}]
+    foreach bit {0 1 2} {
+        lappend through "athru$bit \[dpass ddata$bit\] dthru$bit register_and" \
+            "astay$bit \[dblock dcode$bit\] dstay$bit register_and" \
+            "aout$bit \[dthru$bit dstay$bit\] dout$bit register_or"
+    }
+    lappend through {adac [dout0 dout1 dout2] [code0 code1 code2] register_dac}
+    set model [case_file pass_through.inc [string map [list $line [join $through \n]] $model]]
+    lassign [run_check pass_through -rtl [file join $root tests cases code_register_pass_through.v] -model $model] status output
+    list $status \
+        [regexp -line {^check-register: icarus: \S+code_register.vec:5: code 001 before the edge, expected 000 from the line before$} $output] \
+        [regexp -line {^check-register: ngspice: \S+code_register.vec:5: code 001 before the edge, expected 000 from the line before$} $output]
+} -result {1 1 1}
+test check-empty-rtl {an empty RTL file fails with each message on one line} -body {
+    lassign [run_check empty_rtl -rtl [case_file empty.v ""]] status output
+    list $status \
+        [regexp -line {^check-register: icarus: \S+code_register_tb.v does not compile: \S+: error: Unknown module type: code_register$} $output] \
+        [llength [regexp -all -inline -line {^check-register: .*$} $output]]
+} -result {1 1 3}
+test check-model-not-deck {a model include that is not a deck fails with its message on one line} -body {
+    lassign [run_check not_deck -model [file join $root rtl code_register.v]] status output
+    list $status \
+        [regexp -line {^check-register: ngspice: the register deck failed \(Error .*\), see \S+run.log$} $output] \
+        [llength [regexp -all -inline -line {^check-register: .*$} $output]]
 } -result {1 1 1}
 test check-model-missing {a missing ngspice model fails} -body {
     lassign [run_check nomodel -model [file join $work absent.inc]] status output

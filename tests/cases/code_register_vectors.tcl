@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# writes the code register's vector file: every code loaded from every other code, holds with
-# the load low, and resets asserted in the middle of a run of loads
 
 proc euler_walk {codes} {
     # Hierholzer's walk over every ordered pair of unequal codes, from code 0
@@ -67,7 +65,7 @@ foreach next [lrange $walk 1 end] {
     set code $next
 }
 
-# two holds in a row, then a reset held for two cycles with the load low
+# two holds in a row, then a reset held for two cycles, first with the load low and then high
 lappend lines [cycle 0 1 6 6] [cycle 0 0 1 6] [cycle 0 0 3 6] [cycle 1 0 2 0] [cycle 1 1 2 0] [cycle 0 1 2 2]
 
 # every ordered pair must be loaded, or the file is not written
