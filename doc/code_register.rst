@@ -138,8 +138,8 @@ comparison           either side's code after an edge differs from the expected 
 
 The Icarus testbench reads the vector file named by ``+vectors=FILE``, compares every expected
 code itself, prints ``N passed, N failed`` and exits with an error on a mismatch, a missing file
-or a garbled line. Its own count covers the code after the edge and the code under reset, and
-the check applies the rule before the edge to the cycle lines that it prints. For ngspice the
+or a garbled line. Its count applies both rules, before and after the edge, and the check applies
+them again to the cycle lines that it prints. For ngspice the
 check writes a deck that drives rst_n, load and the data pins with piecewise-linear sources and
 clk with a pulse source, all at 0 V and 1.8 V with 1 ns edges, one cycle a line, and reads the
 three code pins every 25 ns. A pin below 0.18 V is a 0, one above 1.62 V a 1, and anything
