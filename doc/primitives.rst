@@ -11,25 +11,68 @@ Load it with::
     lappend auto_path lib
     package require filpair
 
-Every procedure takes ``-name value`` options. Lengths are in um and are snapped to the 5 nm
-grid. Rectangles in the returned dict are ``{x0 y0 x1 y1}`` in um, in the cell's coordinates.
-Rule values live in ``lib/filpair/rules.tcl`` under their names in the SKY130 design-rule
-manual (for example ``licon.11`` for the spacing from a diffusion contact to a gate).
+Every procedure takes ``-name value`` options. Lengths are in um on the 5 nm grid. Rectangles
+in the returned dict are ``{x0 y0 x1 y1}`` in um, in the cell's coordinates. Rule values live
+in ``lib/filpair/rules.tcl`` under their names in the SKY130 design-rule manual (for example
+``licon.11`` for the spacing from a diffusion contact to a gate).
 
 Common checks
 -------------
 
-=========== ========================================================================
-parameter   accepted values
-=========== ========================================================================
-w           a number of at least 0.42 um, the smallest width the kit's nfet_01v8 and
-            pfet_01v8 models bin
-l           a number of at least 0.15 um
-fingers     a positive whole number, even for every matched device
-x, y        any number
-=========== ========================================================================
+Every length option (a width, a length, a ring's width or gap, a position or a box corner) must
+be a finite number on the 5 nm grid. A length off the grid is refused rather than snapped,
+because the layout would draw the snapped value while a schematic written from the same options
+carries the value as given, and LVS then fails. Counts are whole decimal numbers, so ``010``
+and ``0x10`` are refused. The returned dict gives every size in the layout's own form, and
+``-w 4.0`` comes back as ``4``.
 
-These limits hold for the transistor primitives. ``mim_cap`` has its own limits on w and l.
+Each option is held between the bounds below, and the error names the option and the bound
+(for example ``filpair::cc_pair: parameter fingers must be at most 64, got 68``).
+
+============ ================================ ========== ==========
+option       primitives                       least      largest
+============ ================================ ========== ==========
+w            fet_row, cc_pair, mirror_load,   0.42 um    10 um
+             tail_mirror
+w            switch_bank                      0.42 um    2 um
+l            fet_row, cc_pair, mirror_load,   0.15 um    10 um
+             tail_mirror, switch_bank
+wn, wp       switch_bank                      0.42 um    10 um
+linv         switch_bank                      0.15 um    2 um
+fingers      cc_pair, mirror_load             4          64
+ratio        tail_mirror                      2          32
+dummies      cc_pair, mirror_load,            1          4
+             tail_mirror
+bits         switch_bank                      1          4
+pattern      fet_row                          1 gate     100 gates
+w, l         mim_cap                          1 um       100 um
+width        guard_ring                       0.29 um    2 um
+ring_width   cc_pair, mirror_load,            0.29 um    2 um
+             tail_mirror, switch_bank,
+             gain_cell
+ring_gap     cc_pair, mirror_load,            0.3 um     2 um
+             tail_mirror, switch_bank,
+             gain_cell
+x, y         every primitive but guard_ring   -10000 um  10000 um
+box          guard_ring                       -10000 um  10000 um
+============ ================================ ========== ==========
+
+The least width is the smallest that the kit's nfet_01v8 and pfet_01v8 models bin. The bounds
+on x and y apply to the position given, and the rows and rings drawn from it may reach past
+them.
+
+The primitives tap the substrate and the n-well only through their rings, so the largest
+widths and ring gaps are chosen to keep every diffusion within 15 um of a ring's contact row
+(LU.2 and LU.3). The pair and the load come closest. The inner edge of each row lies W, about
+1 um of gate and drain buses, the ring gap and half the ring width from the contacts, which is
+13.9 um at the bounds. The switch bank stacks its switch rows above the inverters' NMOS in one
+ring, which holds the unit switch to 2 um. An inverter longer than 2 um would turn the
+inverters' source ties into wide metal 1 where they meet a 2 um ring, and met1.3b would then
+require 0.28 um to the gate straps beside them. Drawn at every combination of the least and
+largest values of its sizes, counts, ring width and ring gap, each of ``cc_pair``,
+``mirror_load``, ``tail_mirror`` and ``switch_bank`` is clean in Magic's full rules. The largest
+of each, and a 100 by 100 um capacitor, are also clean in the kit's KLayout deck and pass LVS.
+
 A missing required option, an unknown option, an option given twice or without a value, a
 value with no option name in front of it, or a number that is not finite (``NaN``, ``Inf``) is
 an error as well, and the message names the option or value at fault (for example
@@ -84,7 +127,7 @@ option      default    meaning
 box         required   ``{x0 y0 x1 y1}`` in um, with x1 > x0 and y1 > y0
 type        required   ``p`` (p+ tap tied to the substrate) or ``n`` (n+ tap inside an
                        n-well that covers the ring and the box)
-width       0.34       ring width in um, at least 0.29 (a 0.17 um contact with 0.06 um
+width       0.34       ring width in um (the least holds a 0.17 um contact with 0.06 um
                        of tap on each side)
 net         auto       net name of the ring, ``vss`` for ``p`` and ``vdd`` for ``n``
 =========== ========== ==================================================================
@@ -110,7 +153,7 @@ fingers     required   fingers of each device, a multiple of 4
 dummies     1          dummies at each end of each row
 x, y        0          position of the upper row (as for ``fet_row``)
 ring_width  0.34       guard ring width
-ring_gap    0.4        clearance between the drawn devices and the ring, at least 0.3 um
+ring_gap    0.4        clearance between the drawn devices and the ring
 =========== ========== ==================================================================
 
 Each row holds half the fingers of each device. With ``fingers`` a multiple of 8 the upper row
@@ -151,7 +194,7 @@ fingers     required   fingers of each device, a multiple of 4
 dummies     1          dummies at each end of each row
 x, y        0          position of the upper row
 ring_width  0.34       n+ ring width
-ring_gap    0.4        clearance between the devices and the ring, at least 0.3 um
+ring_gap    0.4        clearance between the devices and the ring
 =========== ========== ==================================================================
 
 Both rows end on the vdd source, and each dummy has gate, source and drain on vdd. The gate
@@ -186,7 +229,7 @@ ratio       required   N, an even number, so that each side's run of tail finger
 dummies     1          dummies at each end
 x, y        0          position of the row
 ring_width  0.34       p+ ring width
-ring_gap    0.4        clearance between the devices and the ring, at least 0.3 um
+ring_gap    0.4        clearance between the devices and the ring
 =========== ========== ==================================================================
 
 The row ends on vss, and the dummies have gate, source and drain on vss. The shared gate bus
@@ -213,12 +256,12 @@ in one p+ ring, and the inverters' PMOS in an n-well with its n+ ring above it.
 option      default    meaning
 =========== ========== ==================================================================
 w, l        0.42, 4    unit switch width and length
-bits        3          number of code bits, 1 to 4
+bits        3          number of code bits
 wn, wp      0.42, 0.84 inverter NMOS and PMOS widths
 linv        0.15       inverter length
 x, y        0          lower-left corner of the switch rows
 ring_width  0.34       width of both rings
-ring_gap    0.4        clearance between the devices and each ring, at least 0.3 um
+ring_gap    0.4        clearance between the devices and each ring
 =========== ========== ==================================================================
 
 Each bit's switches form their own row (one gate net a row), stacked with bit 0 lowest, so the
@@ -253,13 +296,13 @@ wide in x and L long in y, and Magic reports it with the same w and l.
 =========== ========== ==================================================================
 option      default    meaning
 =========== ========== ==================================================================
-w           required   plate width in x, at least 1 um (capm.1)
-l           required   plate length in y, at least 1 um (capm.1)
+w           required   plate width in x
+l           required   plate length in y
 x, y        0          lower-left corner of the capm plate
 =========== ========== ==================================================================
 
-The longer side may be at most 20 times the shorter one (capm.6). The ratio is checked on the
-grid-snapped sizes, and the error names the longer side. There is no other upper limit.
+The least side is capm.1. The longer side may be at most 20 times the shorter one (capm.6), and
+the error names the longer side.
 
 Metal 3 extends 0.14 um beyond the plate on every side (capm.3) and is the bottom plate. One
 mimcc rectangle is inset 0.08 um from the plate edge, which is capm.4 less via3.4, because
@@ -315,7 +358,9 @@ Test cells
 
 The test cells are listed in ``cells/test_cells.tcl``. ``cells/build_cell.tcl`` draws one
 into build/gds, and ``cells/schematics.tcl`` writes its SPICE schematic into cells/ from the
-same parameters. A transistor cell has one instance a finger and no shorted dummies. A
+same parameters. The schematics are written only after every test cell has passed its
+primitive's own check, so a test cell that the layout would refuse gets no schematic either, and
+each size is written in the layout's form. A transistor cell has one instance a finger and no shorted dummies. A
 capacitor has one instance with the top plate first and the drawn w and l.
 
 ========================== ====== ====== ================ ===============

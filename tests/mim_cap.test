@@ -141,10 +141,36 @@ test mim_cap-placed {x and y move the plate's lower-left corner} -body {
     set drawn [filpair::mim_cap -w 1 -l 1 -x 5 -y -2.5]
     list [dict get $drawn capm] [dict get $drawn pins top] [lindex [shapes] 1]
 } -result {{5 -2.5 6 -1.5} {m4 {5.075 -2.425 5.925 -1.575}} {mimcap {1000 -500 1200 -300}}}
-test mim_cap-snapped {sizes are snapped to the 5 nm grid} -body {
-    stub::reset
-    set drawn [filpair::mim_cap -w 1.0024 -l 2.0026]
-    list [dict get $drawn w] [dict get $drawn l]
-} -result {1 2.005}
+
+# sizes off the 5 nm grid, refused rather than snapped
+foreach {name value} {w 1.0024 l 2.0026 x 0.0025 y -0.0025} {
+    test mim_cap-$name-off-grid "$name off the grid" -body {
+        refused [list filpair::mim_cap {*}[dict replace $cap -$name $value]] "*parameter $name must be on the 0.005 um grid*"
+    } -result refused
+}
+test mim_cap-both-off-grid {both sides off the grid, W named first} -body {
+    refused {filpair::mim_cap -w 1.0024 -l 2.0026} {*parameter w must be on the 0.005 um grid, got 1.0024}
+} -result refused
+
+# upper bounds
+test mim_cap-largest {a 100 um square plate} -body {
+    accepted {filpair::mim_cap -w 100 -l 100}
+} -result drawn
+test mim_cap-plate-huge {a 100,000 um plate} -body {
+    refused {filpair::mim_cap -w 100000 -l 100000} {*parameter w must be at most 100 um, got 100000}
+} -result refused
+foreach {name at past other} {
+    w 100 100.005 {-l 50} l 100 100.005 {-w 50}
+    x 10000 10000.005 {-w 2 -l 2} x -10000 -10000.005 {-w 2 -l 2}
+    y 10000 10000.005 {-w 2 -l 2} y -10000 -10000.005 {-w 2 -l 2}
+} {
+    set bound [expr {$past < 0 ? "at least $at" : "at most $at"}]
+    test mim_cap-$name-at-$at "$name at its bound" -body {
+        accepted [list filpair::mim_cap {*}$other -$name $at]
+    } -result drawn
+    test mim_cap-$name-past-$at "$name one step past its bound" -body {
+        refused [list filpair::mim_cap {*}$other -$name $past] "*parameter $name must be $bound*"
+    } -result refused
+}
 
 cleanupTests

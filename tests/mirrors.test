@@ -138,4 +138,77 @@ test bank-pins {pins of a two-bit bank} -body {
     lsort [dict keys [dict get [filpair::switch_bank -bits 2] pins]]
 } -result {a b code0 code1 vdd vss}
 
+# sizes off the 5 nm grid
+foreach {name value} {w 0.4231 l 0.1525 x 0.0025 y -0.0025 ring_width 0.3425 ring_gap 0.4025} {
+    test load-$name-off-grid "$name off the grid" -body {
+        refused [list filpair::mirror_load {*}[dict replace $load -$name $value]] "*parameter $name must be on the 0.005 um grid*"
+    } -result refused
+    test tail-$name-off-grid "$name off the grid" -body {
+        refused [list filpair::tail_mirror {*}[dict replace $tail -$name $value]] "*parameter $name must be on the 0.005 um grid*"
+    } -result refused
+}
+foreach {name value} {w 0.4231 l 4.0025 wn 0.4231 wp 0.8425 linv 0.1525 x 0.0025 y -0.0025 ring_width 0.3425 ring_gap 0.4025} {
+    test bank-$name-off-grid "$name off the grid" -body {
+        refused [list filpair::switch_bank -$name $value] "*parameter $name must be on the 0.005 um grid*"
+    } -result refused
+}
+
+# upper bounds
+test load-largest {every bound of the load at once} -body {
+    accepted {filpair::mirror_load -w 10 -l 10 -fingers 64 -dummies 4 -ring_width 2 -ring_gap 2}
+} -result drawn
+test tail-largest {every bound of the tail at once} -body {
+    accepted {filpair::tail_mirror -w 10 -l 10 -ratio 32 -dummies 4 -ring_width 2 -ring_gap 2}
+} -result drawn
+test bank-largest {every bound of the bank at once} -body {
+    accepted {filpair::switch_bank -w 2 -l 10 -bits 4 -wn 10 -wp 10 -linv 2 -ring_width 2 -ring_gap 2}
+} -result drawn
+# The check alone is called, so that a lost bound fails at once instead of drawing millions of fingers.
+test tail-ratio-millions {a ratio of four million} -body {
+    list [catch {filpair::tail_mirror_check tail_mirror [dict replace $tail -ratio 4000000]} message] $message
+} -result {1 {tail_mirror: parameter ratio must be at most 32, got 4000000}}
+test load-fingers-millions {four million fingers} -body {
+    list [catch {filpair::mirror_load_check mirror_load [dict replace $load -fingers 4000000]} message] $message
+} -result {1 {mirror_load: parameter fingers must be at most 64, got 4000000}}
+foreach {name at past} {
+    w 10 10.005 l 10 10.005 dummies 4 5 x 10000 10000.005 y -10000 -10000.005
+} {
+    set bound [expr {$past < 0 ? "at least $at" : "at most $at"}]
+    test load-$name-at-$at "$name at its bound" -body {
+        accepted [list filpair::mirror_load {*}[dict replace $load -$name $at]]
+    } -result drawn
+    test load-$name-past-$at "$name one step past its bound" -body {
+        refused [list filpair::mirror_load {*}[dict replace $load -$name $past]] "*parameter $name must be $bound*"
+    } -result refused
+    test tail-$name-at-$at "$name at its bound" -body {
+        accepted [list filpair::tail_mirror {*}[dict replace $tail -$name $at]]
+    } -result drawn
+    test tail-$name-past-$at "$name one step past its bound" -body {
+        refused [list filpair::tail_mirror {*}[dict replace $tail -$name $past]] "*parameter $name must be $bound*"
+    } -result refused
+}
+test load-fingers-at {64 fingers a device} -body {
+    accepted {filpair::mirror_load {*}[dict replace $load -fingers 64]}
+} -result drawn
+test load-fingers-past {68 fingers a device} -body {
+    refused {filpair::mirror_load {*}[dict replace $load -fingers 68]} {*parameter fingers must be at most 64*}
+} -result refused
+test tail-ratio-at {ratio 32} -body {
+    accepted {filpair::tail_mirror {*}[dict replace $tail -ratio 32]}
+} -result drawn
+test tail-ratio-past {ratio 34} -body {
+    refused {filpair::tail_mirror {*}[dict replace $tail -ratio 34]} {*parameter ratio must be at most 32*}
+} -result refused
+foreach {name at past} {
+    w 2 2.005 l 10 10.005 wn 10 10.005 wp 10 10.005 linv 2 2.005 x 10000 10000.005 y -10000 -10000.005
+} {
+    set bound [expr {$past < 0 ? "at least $at" : "at most $at"}]
+    test bank-$name-at-$at "$name at its bound" -body {
+        accepted [list filpair::switch_bank -$name $at]
+    } -result drawn
+    test bank-$name-past-$at "$name one step past its bound" -body {
+        refused [list filpair::switch_bank -$name $past] "*parameter $name must be $bound*"
+    } -result refused
+}
+
 cleanupTests

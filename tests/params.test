@@ -198,4 +198,113 @@ test gain_cell-ring-gap-under {gain cell ring gap under the least} -body {
     refused {filpair::gain_cell -table nofile -ring_gap 0.295} {*parameter ring_gap must be at least 0.3*}
 } -result refused
 
+# sizes off the 5 nm grid, which the layout would snap and the schematic copy as given
+test cc_pair-lvs-off-grid {the pair that failed LVS, W 1.7 and L 0.155 drawn against 1.6924 and 0.1525 in the schematic} -body {
+    refused {filpair::cc_pair -w 0.4231 -l 0.1525 -fingers 4} {*parameter w must be on the 0.005 um grid, got 0.4231}
+} -result refused
+foreach {name value} {w 0.4231 l 0.1525 x 0.0025 y -0.0025 ring_width 0.3425 ring_gap 0.4025} {
+    test cc_pair-$name-off-grid "$name off the grid" -body {
+        refused [list filpair::cc_pair {*}[dict replace $pair -$name $value]] "*parameter $name must be on the 0.005 um grid*"
+    } -result refused
+}
+foreach {name value} {w 1.0031 l 0.1525 x 0.0025 y 1.0001} {
+    test fet_row-$name-off-grid "$name off the grid" -body {
+        refused [list filpair::fet_row {*}[dict replace $row -$name $value]] "*parameter $name must be on the 0.005 um grid*"
+    } -result refused
+}
+test guard_ring-width-off-grid {ring width off the grid} -body {
+    refused {filpair::guard_ring {*}$ring -width 0.3425} {*parameter width must be on the 0.005 um grid*}
+} -result refused
+test guard_ring-box-off-grid {box corner off the grid} -body {
+    refused {filpair::guard_ring -box {0 0 5.0025 5} -type p} {*parameter box must be on the 0.005 um grid*}
+} -result refused
+
+# each size in one form, whatever the primitive
+test returned-form {sizes written with trailing zeros come back in the layout's own form} -body {
+    stub::reset
+    set drawn [list \
+        [filpair::cc_pair -w 4.0 -l 1.00 -fingers 8] \
+        [filpair::mirror_load -w 4.0 -l 1.00 -fingers 8] \
+        [filpair::tail_mirror -w 4.0 -l 1.00 -ratio 4] \
+        [filpair::fet_row -type n -w 4.0 -l 1.00 -pattern AA] \
+        [filpair::switch_bank -w 0.420 -l 4.0 -wn 0.50 -wp 1.0 -linv 0.150] \
+        [filpair::mim_cap -w 4.0 -l 1.00]]
+    lmap result $drawn {dict filter $result key w l wn wp linv}
+} -result {{w 4 l 1} {w 4 l 1} {w 4 l 1} {w 4 l 1} {w 0.42 l 4 wn 0.5 wp 1 linv 0.15} {w 4 l 1}}
+
+# upper bounds
+test cc_pair-largest {every bound of the pair at once} -body {
+    accepted {filpair::cc_pair -w 10 -l 10 -fingers 64 -dummies 4 -ring_width 2 -ring_gap 2}
+} -result drawn
+# The check alone is called, so that a lost bound fails at once instead of drawing millions of fingers.
+test cc_pair-fingers-millions {four million fingers} -body {
+    list [catch {filpair::cc_pair_check cc_pair [dict replace $pair -fingers 4000000]} message] $message
+} -result {1 {cc_pair: parameter fingers must be at most 64, got 4000000}}
+foreach {name at past} {
+    w 10 10.005 l 10 10.005 fingers 64 68 dummies 4 5 ring_width 2 2.005 ring_gap 2 2.005
+    x 10000 10000.005 y 10000 10000.005 x -10000 -10000.005 y -10000 -10000.005
+} {
+    set bound [expr {$past < 0 ? "at least $at" : "at most $at"}]
+    test cc_pair-$name-at-$at "$name at its bound" -body {
+        accepted [list filpair::cc_pair {*}[dict replace $pair -$name $at]]
+    } -result drawn
+    test cc_pair-$name-past-$at "$name one step past its bound" -body {
+        refused [list filpair::cc_pair {*}[dict replace $pair -$name $past]] "*parameter $name must be $bound*"
+    } -result refused
+}
+foreach {name at past} {w 10 10.005 l 10 10.005 x 10000 10000.005 y -10000 -10000.005} {
+    set bound [expr {$past < 0 ? "at least $at" : "at most $at"}]
+    test fet_row-$name-at-$at "$name at its bound" -body {
+        accepted [list filpair::fet_row {*}[dict replace $row -$name $at]]
+    } -result drawn
+    test fet_row-$name-past-$at "$name one step past its bound" -body {
+        refused [list filpair::fet_row {*}[dict replace $row -$name $past]] "*parameter $name must be $bound*"
+    } -result refused
+}
+test fet_row-gates-at {a row of 100 gates} -body {
+    accepted {filpair::fet_row {*}[dict replace $row -pattern d[string repeat A 98]d]}
+} -result drawn
+test fet_row-gates-past {a row of 101 gates} -body {
+    refused {filpair::fet_row {*}[dict replace $row -pattern dd[string repeat A 98]d]} {*parameter pattern must have at most 100 gates, got 101}
+} -result refused
+test guard_ring-width-at {ring at its widest} -body {
+    accepted {filpair::guard_ring {*}$ring -width 2}
+} -result drawn
+test guard_ring-width-over {ring one grid step past its widest} -body {
+    refused {filpair::guard_ring {*}$ring -width 2.005} {*parameter width must be at most 2 um*}
+} -result refused
+test guard_ring-box-at {box corners at the bounds of a place} -body {
+    accepted {filpair::guard_ring -box {-10000 -10000 10000 10000} -type p}
+} -result drawn
+test guard_ring-box-past {box corner one grid step past} -body {
+    list [refused {filpair::guard_ring -box {-10000.005 0 5 5} -type p} {*parameter box must be at least -10000 um*}] \
+        [refused {filpair::guard_ring -box {0 0 5 10000.005} -type p} {*parameter box must be at most 10000 um*}]
+} -result {refused refused}
+foreach {primitive call} {
+    cc_pair {filpair::cc_pair -w 4 -l 1 -fingers 8}
+    mirror_load {filpair::mirror_load -w 4 -l 1 -fingers 8}
+    tail_mirror {filpair::tail_mirror -w 4 -l 1 -ratio 4}
+    switch_bank {filpair::switch_bank}
+} {
+    test $primitive-ring-past-largest "ring width and gap one step past their largest" -body {
+        list [refused [list {*}$call -ring_width 2.005] {*parameter ring_width must be at most 2 um*}] \
+            [refused [list {*}$call -ring_gap 2.005] {*parameter ring_gap must be at most 2 um*}]
+    } -result {refused refused}
+}
+
+foreach {gap least} {band_gap 0.5 row_gap 1} {
+    test gain_cell-$gap-off-grid "gain cell $gap off the grid" -body {
+        refused [list filpair::gain_cell -table nofile -$gap [expr {$least + 0.0025}]] "*parameter $gap must be on the 0.005 um grid*"
+    } -result refused
+    test gain_cell-$gap-past "gain cell $gap one grid step past its bound" -body {
+        refused [list filpair::gain_cell -table nofile -$gap 10.005] "*parameter $gap must be at most 10 um*"
+    } -result refused
+    test gain_cell-$gap-under "gain cell $gap one grid step under its least" -body {
+        refused [list filpair::gain_cell -table nofile -$gap [expr {$least - 0.005}]] "*parameter $gap must be at least $least*"
+    } -result refused
+    test gain_cell-$gap-at-bound "gain cell $gap at its bound reaches the table" -body {
+        refused [list filpair::gain_cell -table nofile -$gap 10] "*nofile*"
+    } -result refused
+}
+
 cleanupTests

@@ -23,6 +23,40 @@ foreach path [lsort [glob -directory $out *.spice]] {
     } -result 1
 }
 
+# test cells through the primitives' own checks
+proc cell_list {name cells} {
+    global root out
+    set folder [file join $out $name]
+    file mkdir $folder
+    set path [file join $folder cells.tcl]
+    set f [open $path w]
+    puts $f [list set test_cells $cells]
+    close $f
+    set failed [catch {exec [info nameofexecutable] [file join $root cells schematics.tcl] $folder $path 2>@1} message]
+    return [list $failed [lsort [glob -nocomplain -tails -directory $folder *.spice]] $message]
+}
+
+test cell-off-grid {the pair of W 0.4231 and L 0.1525 that failed LVS writes no schematic} -body {
+    lassign [cell_list off_grid {
+        cc_pair_w4_l1_f8 {cc_pair {-w 4 -l 1 -fingers 8}}
+        cc_pair_off_grid {cc_pair {-w 0.4231 -l 0.1525 -fingers 4}}
+    }] failed written message
+    list $failed $written [string match {*cc_pair_off_grid: parameter w must be on the 0.005 um grid, got 0.4231*} $message]
+} -result {1 {} 1}
+test cell-switch-off-grid {an inverter length off the grid} -body {
+    lassign [cell_list linv {switch_bank_linv {switch_bank {-linv 0.1525}}}] failed written message
+    list $failed $written [string match {*switch_bank_linv: parameter linv must be on the 0.005 um grid*} $message]
+} -result {1 {} 1}
+test cell-cap-past {a plate past its largest side} -body {
+    lassign [cell_list plate {mim_cap_huge {mim_cap {-w 100000 -l 100000}}}] failed written message
+    list $failed $written [string match {*mim_cap_huge: parameter w must be at most 100 um*} $message]
+} -result {1 {} 1}
+test cell-form {sizes are written in the layout's own form} -body {
+    lassign [cell_list form {cc_pair_form {cc_pair {-w 1.50 -l 0.500 -fingers 4}}}] failed written
+    set text [slurp [file join $out form cc_pair_form.spice]]
+    list $failed $written [regexp -all {w=1.5 l=0.5\n} $text]
+} -result {0 cc_pair_form.spice 8}
+
 # the gain cell's generator on altered copies of the device table
 set table [slurp [file join $root sizing device_table.txt]]
 

@@ -5,10 +5,11 @@ proc filpair::cc_pair_defaults {} {
 }
 
 proc filpair::cc_pair_check {who arglist} {
+    variable limit
     set p [options $who [cc_pair_defaults] $arglist]
-    matched_check $who $p
+    set p [matched_check $who $p]
     # Each row holds half of each device in runs of even length, which takes a multiple of 4.
-    require_count $who fingers [dict get $p fingers] 1 4
+    require_count $who fingers [dict get $p fingers] 1 4 $limit(fingers)
     return $p
 }
 
@@ -47,7 +48,7 @@ proc filpair::cc_pair {args} {
     set inside [union [list \
         [rect_units [dict get $top bbox]] [rect_units [dict get $bottom bbox]] \
         {*}[dict get $straps A] {*}[dict get $straps B]]]
-    set ring [guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type p -width $ring_width]
+    set ring [part guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type p -width $ring_width]
 
     set pins [dict create \
         ga [list m1 [rect_um [lindex [dict get $straps A] 0]]] \

@@ -57,17 +57,21 @@ proc filpair::fet_row_plan {who pattern {gate_nets {}} {even 1}} {
 }
 
 proc filpair::fet_row_check {who arglist} {
+    variable limit
     set p [options $who [fet_row_defaults] $arglist]
     dict with p {}
     require_choice $who type $type {n p}
     require_width $who $w
     require_length $who $l
     require_choice $who gates $gates {top bottom}
-    require_number $who x $x -1e6
-    require_number $who y $y -1e6
+    require_place $who x $x
+    require_place $who y $y
     require_choice $who even $even {0 1}
+    if {[string length $pattern] > $limit(gates)} {
+        error "$who: parameter pattern must have at most $limit(gates) gates, got [string length $pattern]"
+    }
     fet_row_plan $who $pattern $gate_nets $even
-    return $p
+    return [grid_form $p {w l x y}]
 }
 
 # On a p row the poly contact's npc must also clear the psdm (licon.9 with psdm.5a).
@@ -182,8 +186,10 @@ proc filpair::gate_bar {geometry first last bar_y li_y} {
 }
 
 proc filpair::fet_row {args} {
-    set who filpair::fet_row
-    set p [fet_row_check $who $args]
+    return [fet_row_draw [fet_row_check filpair::fet_row $args]]
+}
+
+proc filpair::fet_row_draw {p} {
     dict with p {}
     set geometry [fet_row_geometry $type $w $l $pattern $gate_nets $even]
     set plan [dict get $geometry plan]

@@ -10,36 +10,41 @@ proc filpair::guard_ring_width_min {} {
 }
 
 proc filpair::guard_ring_check {who arglist} {
+    variable limit
     set p [options $who [guard_ring_defaults] $arglist]
     dict with p {}
     require_choice $who type $type {n p}
-    require_size $who width $width [guard_ring_width_min]
+    require_size $who width $width [guard_ring_width_min] $limit(ring_width)
     if {[llength $box] != 4} {
         error "$who: parameter box must be four numbers x0 y0 x1 y1, got \"$box\""
     }
     foreach value $box {
-        require_number $who box $value -1e6
+        require_place $who box $value
     }
     lassign $box x0 y0 x1 y1
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "$who: parameter box must have x1 > x0 and y1 > y0, got \"$box\""
     }
-    if {$net eq "auto"} {
-        dict set p net [expr {$type eq "p" ? "vss" : "vdd"}]
-    }
-    return $p
+    dict set p box [lmap value $box {um [grid_units $value]}]
+    return [grid_form $p width]
 }
 
 # the ring options of a primitive that draws its own ring
 proc filpair::ring_check {who ring_width ring_gap} {
-    require_size $who ring_width $ring_width [guard_ring_width_min]
-    require_size $who ring_gap $ring_gap 0.3
+    variable limit
+    require_size $who ring_width $ring_width [guard_ring_width_min] $limit(ring_width)
+    require_size $who ring_gap $ring_gap 0.3 $limit(ring_gap)
 }
 
 proc filpair::guard_ring {args} {
-    set who filpair::guard_ring
-    set p [guard_ring_check $who $args]
+    return [guard_ring_draw [guard_ring_check filpair::guard_ring $args]]
+}
+
+proc filpair::guard_ring_draw {p} {
     dict with p {}
+    if {$net eq "auto"} {
+        set net [expr {$type eq "p" ? "vss" : "vdd"}]
+    }
     lassign [rect_units $box] x0 y0 x1 y1
     set thickness [grid_units $width]
     set X0 [expr {$x0 - $thickness}]

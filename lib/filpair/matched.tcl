@@ -2,20 +2,22 @@ namespace eval filpair {}
 
 # checks of every matched primitive
 proc filpair::matched_check {who p} {
+    variable limit
     dict with p {}
     require_width $who $w
     require_length $who $l
-    require_count $who dummies $dummies
-    require_number $who x $x -1e6
-    require_number $who y $y -1e6
+    require_count $who dummies $dummies 0 1 $limit(dummies)
+    require_place $who x $x
+    require_place $who y $y
     ring_check $who $ring_width $ring_gap
+    return [grid_form $p {w l x y ring_width ring_gap}]
 }
 
 # rows sharing one source channel
 proc filpair::two_rows {type w l upper lower x y gate_nets} {
     set channel [expr {2 * [contact_gap $type] + [rule_units li.1]}]
-    set top [fet_row -type $type -w $w -l $l -pattern $upper -gates top -x $x -y $y -gate_nets $gate_nets]
-    set bottom [fet_row -type $type -w $w -l $l -pattern $lower -gates bottom -x $x \
+    set top [part fet_row -type $type -w $w -l $l -pattern $upper -gates top -x $x -y $y -gate_nets $gate_nets]
+    set bottom [part fet_row -type $type -w $w -l $l -pattern $lower -gates bottom -x $x \
         -y [um [expr {[grid_units $y] - $channel}]] -gate_nets $gate_nets]
     return [list $top $bottom]
 }

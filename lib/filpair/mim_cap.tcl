@@ -6,14 +6,15 @@ proc filpair::mim_cap_defaults {} {
 
 proc filpair::mim_cap_check {who arglist} {
     variable rule
+    variable limit
     set p [options $who [mim_cap_defaults] $arglist]
     dict with p {}
-    require_number $who w $w $rule(capm.1)
-    require_number $who l $l $rule(capm.1)
-    require_number $who x $x -1e6
-    require_number $who y $y -1e6
+    require_size $who w $w $rule(capm.1) $limit(plate)
+    require_size $who l $l $rule(capm.1) $limit(plate)
+    require_place $who x $x
+    require_place $who y $y
 
-    # side ratio on the grid
+    # side ratio
     set ratio $rule(capm.6)
     set W [grid_units $w]
     set L [grid_units $l]
@@ -23,7 +24,7 @@ proc filpair::mim_cap_check {who arglist} {
     if {$W > $ratio * $L} {
         error "$who: parameter w must be at most $ratio times l (capm.6), got w $w and l $l"
     }
-    return $p
+    return [grid_form $p {w l x y}]
 }
 
 proc filpair::mim_cap {args} {
@@ -32,7 +33,7 @@ proc filpair::mim_cap {args} {
     dict with p {}
     set W [grid_units $w]
     set L [grid_units $l]
-    set result [dict create w [um $W] l [um $L]]
+    set result [dict create w $w l $l]
 
     placed [grid_units $x] [grid_units $y] 0 {
         set plate [list 0 0 $W $L]

@@ -5,9 +5,10 @@ proc filpair::mirror_load_defaults {} {
 }
 
 proc filpair::mirror_load_check {who arglist} {
+    variable limit
     set p [options $who [mirror_load_defaults] $arglist]
-    matched_check $who $p
-    require_count $who fingers [dict get $p fingers] 1 4
+    set p [matched_check $who $p]
+    require_count $who fingers [dict get $p fingers] 1 4 $limit(fingers)
     return $p
 }
 
@@ -30,7 +31,7 @@ proc filpair::mirror_load {args} {
     # n+ ring and vdd tie
     set inside [union [list [rect_units [dict get $top bbox]] [rect_units [dict get $bottom bbox]] \
         $gate $diode $output]]
-    set ring [guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type n -width $ring_width]
+    set ring [part guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type n -width $ring_width]
     tie_to_ring [rect_units [dict get $top source_m1]] [dict get $ring bbox] $ring_width right
 
     dict set result pins [dict create \

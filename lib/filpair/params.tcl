@@ -1,4 +1,24 @@
-namespace eval filpair {}
+namespace eval filpair {
+    # upper bounds of the options
+    variable limit
+    array set limit {
+        w           10
+        l           10
+        fingers     64
+        ratio       32
+        dummies     4
+        gates       100
+        switch_w    2
+        bits        4
+        inverter_w  10
+        inverter_l  2
+        plate       100
+        ring_width  2
+        ring_gap    2
+        cell_gap    10
+        place       10000
+    }
+}
 
 # A default of ? marks a required option. A value that is itself one of the option names
 # stands for a value left out, as in "-fingers -dummies 2".
@@ -63,6 +83,12 @@ proc filpair::require_size {who name value min {max ""}} {
     }
 }
 
+# a position, refused off the grid like a size
+proc filpair::require_place {who name value} {
+    variable limit
+    require_size $who $name $value [expr {-$limit(place)}] $limit(place)
+}
+
 proc filpair::require_count {who name value {even 0} {multiple 1} {max ""}} {
     # decimal only, since Tcl reads 0x10 as 16 and 010 as 8
     if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
@@ -90,12 +116,34 @@ proc filpair::require_choice {who name value choices} {
 
 proc filpair::require_width {who value {max ""} {name w}} {
     variable device_min
+    variable limit
+    if {$max eq ""} {
+        set max $limit(w)
+    }
     require_size $who $name $value $device_min(w) $max
 }
 
 proc filpair::require_length {who value {max ""} {name l}} {
     variable device_min
+    variable limit
+    if {$max eq ""} {
+        set max $limit(l)
+    }
     require_size $who $name $value $device_min(l) $max
+}
+
+# the one form of a size in the layout, the schematics and every returned dict
+proc filpair::grid_form {p names} {
+    foreach name $names {
+        dict set p $name [um [grid_units [dict get $p $name]]]
+    }
+    return $p
+}
+
+# A row or ring inside a primitive is drawn without a check of its own, because the primitive has
+# passed its check and its rows and rings may reach past the bounds of x and y.
+proc filpair::part {name args} {
+    return [${name}_draw [options filpair::$name [${name}_defaults] $args]]
 }
 
 # grid conversions

@@ -5,22 +5,19 @@ proc filpair::switch_bank_defaults {} {
 }
 
 proc filpair::switch_bank_check {who arglist} {
+    variable limit
     set p [options $who [switch_bank_defaults] $arglist]
     dict with p {}
-    require_width $who $w
+    require_width $who $w $limit(switch_w)
     require_length $who $l
-    require_count $who bits $bits
-    if {$bits > 4} {
-        error "$who: parameter bits must be at most 4, got $bits"
-    }
-    variable device_min
-    require_number $who wn $wn $device_min(w)
-    require_number $who wp $wp $device_min(w)
-    require_number $who linv $linv $device_min(l)
-    require_number $who x $x -1e6
-    require_number $who y $y -1e6
+    require_count $who bits $bits 0 1 $limit(bits)
+    require_width $who $wn $limit(inverter_w) wn
+    require_width $who $wp $limit(inverter_w) wp
+    require_length $who $linv $limit(inverter_l) linv
+    require_place $who x $x
+    require_place $who y $y
     ring_check $who $ring_width $ring_gap
-    return $p
+    return [grid_form $p {w l wn wp linv x y ring_width ring_gap}]
 }
 
 # stacked via1 and via2
@@ -57,7 +54,7 @@ proc filpair::switch_bank {args} {
     set n_stacks {}
     for {set k 0} {$k < $bits} {incr k} {
         set column [expr {$first_column + $k * $column_pitch}]
-        set row [fet_row -type n -w $wn -l $linv -pattern A -even 0 -gates top -x [um $column] -y [um $nmos_y]]
+        set row [part fet_row -type n -w $wn -l $linv -pattern A -even 0 -gates top -x [um $column] -y [um $nmos_y]]
         lappend nmos $row
 
         # gate to input via stack
@@ -79,7 +76,7 @@ proc filpair::switch_bank {args} {
         set pattern [string repeat A [expr {1 << $k}]]
         lassign [fet_row_reach n $w $l $pattern {} 0] below
         set switch_y [expr {$switch_y + $space + [grid_units $below]}]
-        set row [fet_row -type n -w $w -l $l -pattern $pattern -even 0 -gates top -x $x -y [um $switch_y]]
+        set row [part fet_row -type n -w $w -l $l -pattern $pattern -even 0 -gates top -x $x -y [um $switch_y]]
         lappend switches $row
         set switch_y [lindex [rect_units [dict get $row bbox]] 3]
     }
@@ -122,7 +119,7 @@ proc filpair::switch_bank {args} {
         [list $strap_a $strap_b]]]
     lassign $inside - - right_edge
     set inside [lreplace $inside 2 2 [expr {$right_edge + [grid_units 0.2]}]]
-    set p_ring [guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type p -width $ring_width]
+    set p_ring [part guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type p -width $ring_width]
     lassign [rect_units [dict get $p_ring bbox]] - - - p_ring_top
 
     # inverter pmos and n+ ring
@@ -134,7 +131,7 @@ proc filpair::switch_bank {args} {
     set p_stacks {}
     for {set k 0} {$k < $bits} {incr k} {
         set column [expr {$first_column + $k * $column_pitch}]
-        set row [fet_row -type p -w $wp -l $linv -pattern A -even 0 -gates bottom -x [um $column] -y [um $pmos_y]]
+        set row [part fet_row -type p -w $wp -l $linv -pattern A -even 0 -gates bottom -x [um $column] -y [um $pmos_y]]
         lappend pmos $row
         lassign [rect_units [dict get $row gate_li A]] - gate_y0 - gate_y1
         set cx [lindex [dict get $n_stacks $k] 0]
@@ -146,7 +143,7 @@ proc filpair::switch_bank {args} {
     set p_inside [union [concat [lmap row $pmos {rect_units [dict get $row bbox]}] \
         [lmap k [dict keys $p_stacks] {lindex [dict get $p_stacks $k] 1}]]]
     lassign $p_inside px0 py0 px1 py1
-    set n_ring [guard_ring -box [rect_um [list [expr {$px0 - [grid_units $ring_gap]}] $box_bottom \
+    set n_ring [part guard_ring -box [rect_um [list [expr {$px0 - [grid_units $ring_gap]}] $box_bottom \
         [expr {$px1 + [grid_units $ring_gap]}] [expr {$py1 + [grid_units $ring_gap]}]]] -type n -width $ring_width]
 
     # code lines, outputs and rails

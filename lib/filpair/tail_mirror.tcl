@@ -5,10 +5,11 @@ proc filpair::tail_mirror_defaults {} {
 }
 
 proc filpair::tail_mirror_check {who arglist} {
+    variable limit
     set p [options $who [tail_mirror_defaults] $arglist]
-    matched_check $who $p
+    set p [matched_check $who $p]
     # Each side of MB holds N tail fingers in one run, which must be even to end on vss.
-    require_count $who ratio [dict get $p ratio] 1
+    require_count $who ratio [dict get $p ratio] 1 1 $limit(ratio)
     return $p
 }
 
@@ -24,7 +25,7 @@ proc filpair::tail_mirror {args} {
     dict with p {}
     set pattern [tail_mirror_pattern $ratio $dummies]
     set result [dict create w $w l $l ratio $ratio dummies $dummies rows [list $pattern]]
-    set row [fet_row -type n -w $w -l $l -pattern $pattern -gates top -x $x -y $y -gate_nets {T g B g}]
+    set row [part fet_row -type n -w $w -l $l -pattern $pattern -gates top -x $x -y $y -gate_nets {T g B g}]
 
     # bias and tail straps
     set bias [m1_strap [strap_x $row left] [list [rect_units [dict get $row gate_li g]]] \
@@ -33,7 +34,7 @@ proc filpair::tail_mirror {args} {
 
     # p+ ring and vss ties
     set inside [union [list [rect_units [dict get $row bbox]] $bias $tail]]
-    set ring [guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type p -width $ring_width]
+    set ring [part guard_ring -box [rect_um [grow $inside [grid_units $ring_gap]]] -type p -width $ring_width]
     tie_to_ring [rect_units [dict get $row source_m1]] [dict get $ring bbox] $ring_width {left right}
 
     dict set result pins [dict create \
