@@ -6,14 +6,17 @@ OPENVAF    ?= openvaf
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS := $(shell $(TCLSH) scripts/cell_names.tcl)
-GDS   := $(CELLS:%=build/gds/%.gds) build/gds/gain_cell.gds
+# gain cells drawn from the fixed tables in tests/cases, each signed off like the test cells
+TABLE_CELLS := $(shell $(TCLSH) scripts/cell_names.tcl tables)
+TABLE_GDS   := $(TABLE_CELLS:%=build/gds/%.gds)
+GDS   := $(CELLS:%=build/gds/%.gds) build/gds/gain_cell.gds $(TABLE_GDS)
 # the layout check judges transistor rows and their rings, so capacitor cells are left out
 CHECKED := $(filter-out build/gds/mim_cap_%,$(GDS))
 LIB   := $(wildcard lib/filpair/*.tcl)
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
 # committed files that a generator writes, and the run folders it writes them from
-GENERATED := sizing/device_table.txt cells/gain_cell.spice $(CELLS:%=cells/%.spice) \
+GENERATED := sizing/device_table.txt cells/gain_cell.spice $(CELLS:%=cells/%.spice) $(TABLE_CELLS:%=cells/%.spice) \
 	tests/cases/code_register.vec models/gain_cell.va models/gain_cell.spice \
 	doc/crossings.rst doc/monte_carlo.rst doc/input_range.rst
 FRESH     := build/generated
@@ -24,7 +27,7 @@ SCHEMATIC_BENCHES := op ac noise offset cmrr
 STUDIES := signoff/studies.toml
 PLOT_VENV := build/plot-venv
 
-.PHONY: all layouts schematics sizing test unit check-layout check-generated check-datasheet check-register \
+.PHONY: all layouts schematics table-schematics gain-cell-score sizing test unit check-layout check-generated check-datasheet check-register \
 	check-symbol check-model datasheet schematic-results layout-picture signoff pending clean lef model \
 	model-figures crossings monte-carlo monte-carlo-repeat input-range plots $(BENCHES:%=bench-%)
 
@@ -43,6 +46,12 @@ build/gds/gain_cell.gds: $(LIB) sizing/device_table.txt cells/gain_cell_layout.t
 	GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_layout.tcl > build/log/gain_cell.log 2>&1 || (tail -20 build/log/gain_cell.log; exit 1)
 	@test -s $@
 
+$(TABLE_GDS): build/gds/gain_cell_%.gds: tests/cases/gain_cell_table_%.txt $(LIB) cells/gain_cell_layout.tcl
+	@mkdir -p build/gds build/log
+	@rm -f $@
+	CELL=gain_cell_$* TABLE=$< GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_layout.tcl > build/log/gain_cell_$*.log 2>&1 || (tail -20 build/log/gain_cell_$*.log; exit 1)
+	@test -s $@
+
 build/lef/gain_cell.lef: build/gds/gain_cell.gds cells/gain_cell_lef.tcl cells/gain_cell.spice
 	@mkdir -p build/lef build/log
 	GDS=$< LEF=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_lef.tcl > build/log/gain_cell_lef.log 2>&1 || (tail -20 build/log/gain_cell_lef.log; exit 1)
@@ -53,8 +62,19 @@ lef: build/lef/gain_cell.lef
 	@mkdir -p lef
 	cp $< lef/gain_cell.lef
 
-schematics:
+schematics: table-schematics
 	$(TCLSH) cells/schematics.tcl
+
+# the schematic of each fixed table, with its subcircuit named as the cell
+table-schematics:
+	@for cell in $(TABLE_CELLS); do \
+		echo "$(TCLSH) cells/gain_cell_schematic.tcl tests/cases/gain_cell_table_$${cell#gain_cell_}.txt cells/$$cell.spice $$cell"; \
+		$(TCLSH) cells/gain_cell_schematic.tcl tests/cases/gain_cell_table_$${cell#gain_cell_}.txt cells/$$cell.spice $$cell || exit 1; \
+	done
+
+# how many random tables of the documented range the floorplan places, under the stub; a score, not a gate
+gain-cell-score:
+	$(TCLSH) tests/gain_cell_score.tcl
 
 # the behavioural model: figures from the sign-off run, then the model from the figures
 model-figures:
@@ -77,6 +97,9 @@ check-generated:
 	@mkdir -p $(FRESH)/cells $(FRESH)/doc
 	$(TCLSH) sizing/sizing.tcl $(FRESH) > /dev/null
 	$(TCLSH) cells/schematics.tcl $(FRESH)/cells
+	@for cell in $(TABLE_CELLS); do \
+		$(TCLSH) cells/gain_cell_schematic.tcl tests/cases/gain_cell_table_$${cell#gain_cell_}.txt $(FRESH)/cells/$$cell.spice $$cell || exit 1; \
+	done
 	$(TCLSH) tests/cases/code_register_vectors.tcl $(FRESH)/tests/cases/code_register.vec
 	$(TCLSH) models/gain_cell_model.tcl model models/gain_cell_extracted.txt $(FRESH)/models
 	$(TCLSH) doc/crossings_table.tcl doc/crossings.csv $(FRESH)/doc/crossings.rst
@@ -108,7 +131,7 @@ check-datasheet: schematic-results
 	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/summary_table.rst doc/datasheet_tables.rst \
 		doc/cosim_tables.rst models/gain_cell_extracted.txt
 
-# one bench at tt on the committed schematic, outside signoff
+# one bench at tt outside signoff, on the committed schematic or the register model
 $(BENCHES:%=bench-%): bench-%:
 	@rm -rf build/bench/$* && mkdir -p build/bench/$*
 	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs ROOT=%s\n' "$(CURDIR)" > build/bench/$*/.spiceinit

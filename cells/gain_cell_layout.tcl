@@ -8,12 +8,13 @@ if {![info exists env(GDS)]} {
 }
 set gds $env(GDS)
 set table [expr {[info exists env(TABLE)] ? $env(TABLE) : [file join $root sizing device_table.txt]}]
+set cell [expr {[info exists env(CELL)] ? $env(CELL) : "gain_cell"}]
 
 # draw, label and write
 units internal
 snap internal
-cellname rename (UNNAMED) gain_cell
-load gain_cell
+cellname rename (UNNAMED) $cell
+load $cell
 if {[catch {filpair::gain_cell -table $table} drawn]} {
     puts stderr "gain_cell_layout: $drawn"
     exit 1

@@ -15,4 +15,10 @@ set test_cells {
     mim_cap_w3_l5            {mim_cap {-w 3 -l 5}}
     mim_cap_w10_l10          {mim_cap {-w 10 -l 10}}
     mim_cap_w1_l20           {mim_cap {-w 1 -l 20}}
+    cc_pair_w1_l0p355_f8     {cc_pair {-w 1 -l 0.355 -fingers 8 -dummies 1}}
+    cc_pair_max              {cc_pair {-w 10 -l 10 -fingers 64 -dummies 4 -ring_width 2 -ring_gap 2}}
+    mirror_load_max          {mirror_load {-w 10 -l 10 -fingers 64 -dummies 4 -ring_width 2 -ring_gap 2}}
+    tail_mirror_max          {tail_mirror {-w 10 -l 10 -ratio 32 -dummies 4 -ring_width 2 -ring_gap 2}}
+    switch_bank_max          {switch_bank {-w 2 -l 10 -bits 4 -wn 10 -wp 10 -linv 2 -ring_width 2 -ring_gap 2}}
+    mim_cap_max              {mim_cap {-w 100 -l 100}}
 }

@@ -4,13 +4,11 @@ Gain cell layout
 The gain cell is drawn flat in one Magic cell by ``filpair::gain_cell`` (lib/filpair/gain_cell.tcl)
 from the four primitives of the library. Every width, length and finger count is read from
 sizing/device_table.txt, the table from which cells/gain_cell.spice is generated, so the layout
-and the schematic cannot disagree on a size without the table itself changing. A table that is
-missing, empty or garbled, or that the primitives cannot draw (M1 and M2 unequal, MB with other
-than two fingers, a switch group with other than 2^k fingers), stops the build with a message
-that names the file and, where there is one, the line, and no GDS is written.
+and the schematic cannot disagree on a size without the table itself changing.
 
 ``make build/gds/gain_cell.gds`` runs cells/gain_cell_layout.tcl in Magic and writes the GDS.
-``make`` builds it with the test cells.
+``make`` builds it with the test cells. The variables TABLE and CELL of cells/gain_cell_layout.tcl
+draw another table under another cell name.
 
 .. image:: figures/gain_cell_layout.png
    :width: 100%
@@ -18,15 +16,45 @@ that names the file and, where there is one, the line, and no GDS is written.
 The picture is rendered from the built GDS by doc/figures/render_layout.py, which runs under
 $PYTHON_EXE with the klayout Python module and the kit's layer colours (``make layout-picture``).
 
+Device table
+------------
+
+The layout and the schematic generator (cells/gain_cell_schematic.tcl) share one check of the
+table, ``filpair::check_device_table`` in lib/filpair/device_table.tcl, and the generator then
+places the cell once without painting, so the two accept exactly the same tables. A table that
+is missing, empty or garbled, or that breaks a row below, stops the build with a message that
+names the file, the line and the field (``M3 l must be a decimal number of um, got "Inf"``),
+and no GDS or netlist is written.
+
+Every device is listed once, with the role and model below, and with a width and a length
+written as plain decimals on the 5 nm grid.
+
+====== ========= ========= ============ ========== ===================
+device role      model     W (um)       L (um)     fingers
+====== ========= ========= ============ ========== ===================
+M1, M2 pair      nfet_01v8 0.42 to 8    0.15 to 2  4 to 16, steps of 4
+M3, M4 load      pfet_01v8 0.42 to 8    0.15 to 2  4 to 16, steps of 4
+MB     reference nfet_01v8 0.42 to 6    0.15 to 2  2
+MT     tail      nfet_01v8 0.42 to 6    0.15 to 2  8 to 32, steps of 4
+MS0    switch    nfet_01v8 0.42 to 2    0.15 to 5  1
+MS1    switch    nfet_01v8 0.42 to 2    0.15 to 5  2
+MS2    switch    nfet_01v8 0.42 to 2    0.15 to 5  4
+MN     inverter  nfet_01v8 0.42 to 2    0.15 to 1  1
+MP     inverter  pfet_01v8 0.42 to 2    0.15 to 1  1
+====== ========= ========= ============ ========== ===================
+
+M2 must equal M1 and M4 must equal M3 in model, width, length and fingers, because each pair is
+drawn as one matched group. MB shares MT's width and length in the tail row, MS1 and MS2 share
+MS0's, and MP shares MN's length. Every table in the range is placed and drawn.
+
 Floorplan
 ---------
 
 Places and lengths in this document are those of the drawing that ``make
 build/gds/gain_cell.gds`` makes from the committed device table, in um, with the lower-left
-corner of the rings at the origin. The cell's vertical axis runs through the middle of the
-bottom band. The pair and the load are
-centred on it, one above the other, and the tail mirror and the switch bank share the bottom
-band.
+corner of the rings at the origin. The tail mirror and the switch bank share the bottom band,
+and the cell's vertical axis runs through its middle. The pair and the load are centred on the
+axis, one above the other. Other tables are placed by the rules of Placement of other tables.
 
 ============== ============================ ===================== ===========================
 block          primitive                    place (um, x by y)    ring
@@ -113,6 +141,60 @@ code2  met3   bottom       x 59.015 to 59.345
 vdd    met1   top          the load's n+ ring, x 22.85 to 38.26
 vss    met1   bottom       the tail mirror's p+ ring, x 0 to 33.495
 ====== ====== ============ =========================================================
+
+Placement of other tables
+-------------------------
+
+Every block is placed from its size by the rules below, and none of them moves a block of the
+committed drawing.
+
+* The axis starts at the middle of the bottom band. Where that lies past MT's drain bus, or
+  closer than m3.2 to the tail row's own metal-3 strap, the axis is moved back over the bus, so
+  the tail strap still rises straight.
+* The tail mirror is raised until its drain buses clear the metal-2 crossing of x, which runs
+  between the first two switch rows.
+* The pair sits one row gap over the taller of the tail mirror and the switch bank's p+ ring.
+  When it comes within 1.27 um (nwell.2a) of the inverters' n+ ring from the side, it sits over
+  that ring instead. The load sits one row gap over the pair, and clears the inverters' n-well
+  by 1.27 um in the same way.
+* The cell is then widened on one side until the axis is at its middle, so the input wires stay
+  mirror images.
+* When the drain straps of the pair and the load are not in line, each riser turns under the
+  load's ring on a metal-3 jog 0.33 um tall and rises in the load's column from there. Straps
+  0.33 to 0.63 um apart would otherwise run side by side closer than m3.2.
+* Net out drops straight onto the switch rows when its riser lies over them, at least m3.2 left
+  of the first code line, as in the committed drawing. Otherwise it turns in the middle of the
+  row gap under the pair, and the switches' drain strap rises to meet it.
+* The pair's ring is tied down on its left side to the tail mirror's ring. On its right side it
+  is tied to the switch bank's p+ ring where that ring lies below, 1.27 um clear of the
+  inverters' n-well, and to the tail mirror's ring otherwise.
+* The vdd wire drops at the middle of the inverters' n+ ring, or 1.27 um right of the pair where
+  the pair reaches further. A drop past the ring's right end runs back to it along the ring's
+  top side.
+
+Six tables in tests/cases are drawn and signed off for DRC and LVS with the committed cell, as
+extra cells of the sign-off's library list. Their schematics are generated from the tables with
+the cell's name as the subcircuit's (``make table-schematics``), and ``make check-generated``
+holds the committed copies.
+
+======================= =====================================================================
+cell                    table
+======================= =====================================================================
+gain_cell_pair_smallest every device at its least width and length, M1 to M4 with 4 fingers
+                        and MT with 8
+gain_cell_pair_largest  every device at its greatest width and length, M1 to M4 with 16
+                        fingers and MT with 32
+gain_cell_load_wider    pair 1 um by 0.5 um with 4 fingers under a load 8 um by 1 um with 16
+gain_cell_load_narrower pair 8 um by 2 um with 16 fingers under a load 0.42 um by 0.15 um with
+                        4, on a tail row of 8 fingers 0.42 um wide
+gain_cell_tail_tallest  MB and MT 6 um wide, MT with 32 fingers
+gain_cell_straps_near   the pair's and the load's drain straps 0.52 um apart, joined by the jog
+                        under the load
+======================= =====================================================================
+
+``make gain-cell-score`` draws 200 tables at random over the range, with a fixed seed, places
+each under the unit tests' stub of Magic and prints how many are placed, with the reason for
+each refusal. The count is a score and fails nothing.
 
 Faults drawn on the cell
 ------------------------

@@ -68,10 +68,9 @@ widths and ring gaps are chosen to keep every diffusion within 15 um of a ring's
 13.9 um at the bounds. The switch bank stacks its switch rows above the inverters' NMOS in one
 ring, which holds the unit switch to 2 um. An inverter longer than 2 um would turn the
 inverters' source ties into wide metal 1 where they meet a 2 um ring, and met1.3b would then
-require 0.28 um to the gate straps beside them. Drawn at every combination of the least and
-largest values of its sizes, counts, ring width and ring gap, each of ``cc_pair``,
-``mirror_load``, ``tail_mirror`` and ``switch_bank`` is clean in Magic's full rules. The largest
-of each, and a 100 by 100 um capacitor, are also clean in the kit's KLayout deck and pass LVS.
+require 0.28 um to the gate straps beside them. The largest of each primitive, with a 2 um ring
+at a 2 um gap, and a 100 by 100 um capacitor are test cells of the library (the ``_max`` cells
+in cells/test_cells.tcl), so ``make test`` signs them off for DRC, LVS and extraction.
 
 A missing required option, an unknown option, an option given twice or without a value, a
 value with no option name in front of it, or a number that is not finite (``NaN``, ``Inf``) is

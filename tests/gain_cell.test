@@ -118,6 +118,30 @@ proc build_refused {path prefix} {
     return refused
 }
 
+# the schematic generator on a table that it must refuse
+proc generator_refused {path prefix} {
+    global root out
+    set netlist [file join $out [file rootname [file tail $path]].spice]
+    file delete -force $netlist
+    if {![catch {exec [info nameofexecutable] [file join $root cells gain_cell_schematic.tcl] $path $netlist 2>@1} message]} {
+        return "exit status 0"
+    }
+    if {[string first "gain_cell_schematic: $prefix" $message] != 0} {
+        return "wrong message: $message"
+    }
+    if {[file exists $netlist]} {
+        return "wrote [file tail $netlist]"
+    }
+    return refused
+}
+
+# the layout under the stub and the schematic generator, on one altered table
+proc both_refuse {name prefix args} {
+    set path [write_table $name [altered {*}$args]]
+    set prefix [string map [list FILE $path] $prefix]
+    return [list [refused {filpair::gain_cell -table $path} $prefix] [generator_refused $path $prefix]]
+}
+
 # device-table errors, in the real build and under the stub
 set absent [file join $out absent.txt]
 set no_m2 [write_table no_m2 [without M2]]
@@ -132,10 +156,14 @@ test build-missing-device {M2 left out} -body {
     build_refused $no_m2 "$no_m2: device M2 is missing"
 } -result refused
 test build-width-text {M1's W not a number} -body {
-    build_refused $width_text "$width_text:[line_of M1]: w and l must be numbers"
+    build_refused $width_text "$width_text:[line_of M1]: M1 w must be a decimal number of um"
 } -result refused
 test build-empty {a table with its header and no rows} -body {
     build_refused $header "$header: no device is listed"
+} -result refused
+test build-inverter-fingers {MN with 3 fingers, in the real build} -body {
+    set path [write_table build_mn_three [altered MN fingers 3]]
+    build_refused $path "$path:[line_of MN]: MN fingers must be 1"
 } -result refused
 
 test stub-missing-file {no device table} -body {
@@ -145,7 +173,7 @@ test stub-missing-device {M2 left out} -body {
     refused {filpair::gain_cell -table $no_m2} "$no_m2: device M2 is missing"
 } -result refused
 test stub-width-text {M1's W not a number} -body {
-    refused {filpair::gain_cell -table $width_text} "$width_text:[line_of M1]: w and l must be numbers"
+    refused {filpair::gain_cell -table $width_text} "$width_text:[line_of M1]: M1 w must be a decimal number of um"
 } -result refused
 test stub-empty {a table with its header and no rows} -body {
     refused {filpair::gain_cell -table $header} "$header: no device is listed"
@@ -163,81 +191,221 @@ test sizes-pair-narrow {M1 and M2 both at W 2} -body {
     accepted {filpair::gain_cell -table $path}
 } -result drawn
 test sizes-pair-wider {M2 wider than M1} -body {
-    set path [write_table pair_wider [altered M2 w 5]]
-    refused {filpair::gain_cell -table $path} "$path:[line_of M2]: M2 must match M1 on line [line_of M1],"
-} -result refused
+    both_refuse pair_wider "FILE:[line_of M2]: M2 w must equal that of M1 on line [line_of M1]," M2 w 5
+} -result {refused refused}
+test sizes-pair-narrower {M2 narrower than M1} -body {
+    both_refuse pair_narrower "FILE:[line_of M2]: M2 w must equal that of M1 on line [line_of M1]," M2 w 3
+} -result {refused refused}
 test sizes-reference-fingers {MB with 4 fingers} -body {
-    set path [write_table reference_four [altered MB fingers 4]]
-    refused {filpair::gain_cell -table $path} "$path:[line_of MB]: MB must have 2 fingers"
-} -result refused
+    both_refuse reference_four "FILE:[line_of MB]: MB fingers must be 2," MB fingers 4
+} -result {refused refused}
 test sizes-switch-fingers {MS1 with 3 fingers} -body {
-    set path [write_table switch_three [altered MS1 fingers 3]]
-    refused {filpair::gain_cell -table $path} "$path:[line_of MS1]: MS1 must have 2 fingers"
-} -result refused
+    both_refuse switch_three "FILE:[line_of MS1]: MS1 fingers must be 2," MS1 fingers 3
+} -result {refused refused}
 test sizes-tail-odd {MT with 21 fingers} -body {
-    set path [write_table tail_odd [altered MT fingers 21]]
-    refused {filpair::gain_cell -table $path} "$path:[line_of MT]: MT must have a multiple of 4 fingers"
-} -result refused
+    both_refuse tail_odd "FILE:[line_of MT]: MT fingers must be a multiple of 4," MT fingers 21
+} -result {refused refused}
 test sizes-tail-even {MT with 18 fingers, even but no multiple of 4} -body {
-    set path [write_table tail_even [altered MT fingers 18]]
-    refused {filpair::gain_cell -table $path} "$path:[line_of MT]: MT must have a multiple of 4 fingers"
-} -result refused
+    both_refuse tail_even "FILE:[line_of MT]: MT fingers must be a multiple of 4," MT fingers 18
+} -result {refused refused}
 test sizes-tail-wider {MT with 24 fingers} -body {
     set path [write_table tail_wider [altered MT fingers 24]]
     accepted {filpair::gain_cell -table $path}
 } -result drawn
 test sizes-pair-fingers {M1 and M2 with 6 fingers} -body {
-    set path [write_table pair_six [altered M1 fingers 6 M2 fingers 6]]
-    refused {filpair::gain_cell -table $path} "$path:[line_of M1]: M1 must have a multiple of 4 fingers"
-} -result refused
+    both_refuse pair_six "FILE:[line_of M1]: M1 fingers must be a multiple of 4," M1 fingers 6 M2 fingers 6
+} -result {refused refused}
+test sizes-pair-odd {M1 and M2 with 5 fingers} -body {
+    both_refuse pair_five "FILE:[line_of M1]: M1 fingers must be a multiple of 4," M1 fingers 5 M2 fingers 5
+} -result {refused refused}
 test sizes-role {M2 listed as a load} -body {
-    set path [write_table role [altered M2 role load]]
-    refused {filpair::gain_cell -table $path} "$path:[line_of M2]: M2 must have the role pair, got load"
-} -result refused
+    both_refuse role "FILE:[line_of M2]: M2 role must be pair, got load" M2 role load
+} -result {refused refused}
 test sizes-unknown {a device the cell does not have} -body {
     set path [write_table unknown "$table\nMX      pair      nfet_01v8  1     1     1\n"]
-    refused {filpair::gain_cell -table $path} "$path:[expr {[llength [split $table \n]] + 1}]: the gain cell has no device MX"
-} -result refused
-test sizes-narrow {M1 and M2 one grid step under the smallest width} -body {
-    set path [write_table narrow [altered M1 w 0.415 M2 w 0.415]]
-    refused {filpair::gain_cell -table $path} "$path:[line_of M1]: M1 must be at least 0.42 um wide"
-} -result refused
+    set prefix "$path:[expr {[llength [split $table \n]] + 1}]: name MX is no device of the gain cell"
+    list [refused {filpair::gain_cell -table $path} $prefix] [generator_refused $path $prefix]
+} -result {refused refused}
 test sizes-narrow-inside {M1 and M2 at the smallest width} -body {
     set path [write_table narrow_inside [altered M1 w 0.42 M2 w 0.42]]
     accepted {filpair::gain_cell -table $path}
 } -result drawn
-
 test sizes-load-length {a load at another length, so its straps are not in line with the pair's} -body {
     set path [write_table load_length [altered M3 l 0.5 M4 l 0.5]]
     accepted {filpair::gain_cell -table $path}
 } -result drawn
+test sizes-inverter-width {MP at another width, same length as MN} -body {
+    set path [write_table inverter_width [altered MP w 1]]
+    accepted {filpair::gain_cell -table $path}
+} -result drawn
+test sizes-inverter-length {MP at another length than MN} -body {
+    both_refuse inverter_length "FILE:[line_of MP]: MP l must equal that of MN on line [line_of MN]," MP l 0.5
+} -result {refused refused}
+test sizes-inverter-length-shorter {MP shorter than MN} -body {
+    both_refuse inverter_shorter "FILE:[line_of MP]: MP l must equal that of MN on line [line_of MN]," MN l 0.5
+} -result {refused refused}
 
-# tables the primitives draw but the floorplan cannot place stop before the first shape
+# tables that the layout cannot draw as written
+test table-mn-fingers {MN with 3 fingers, where the layout draws one} -body {
+    both_refuse mn_three "FILE:[line_of MN]: MN fingers must be 1," MN fingers 3
+} -result {refused refused}
+test table-mp-fingers {MP with 2 fingers, where the layout draws one} -body {
+    both_refuse mp_two "FILE:[line_of MP]: MP fingers must be 1," MP fingers 2
+} -result {refused refused}
+test table-mt-model {MT as a PMOS device} -body {
+    both_refuse mt_pmos "FILE:[line_of MT]: MT model must be nfet_01v8, got pfet_01v8" MT model pfet_01v8
+} -result {refused refused}
+test table-switch-model {MS0 to MS2 as PMOS devices} -body {
+    both_refuse switch_pmos "FILE:[line_of MS0]: MS0 model must be nfet_01v8, got pfet_01v8" \
+        MS0 model pfet_01v8 MS1 model pfet_01v8 MS2 model pfet_01v8
+} -result {refused refused}
+test table-off-grid {L 0.1525 on M1 to M4} -body {
+    both_refuse off_grid "FILE:[line_of M1]: M1 l must be on the 0.005 um grid, got 0.1525" \
+        M1 l 0.1525 M2 l 0.1525 M3 l 0.1525 M4 l 0.1525
+} -result {refused refused}
+test table-width-off-grid {W 4.001 on MT and MB} -body {
+    both_refuse width_off_grid "FILE:[line_of MB]: MB w must be on the 0.005 um grid, got 4.001" MB w 4.001 MT w 4.001
+} -result {refused refused}
+test table-nan {M1 at W NaN} -body {
+    both_refuse nan "FILE:[line_of M1]: M1 w must be a decimal number of um, got \"NaN\"" M1 w NaN
+} -result {refused refused}
+test table-inf {M3 at L Inf} -body {
+    both_refuse inf "FILE:[line_of M3]: M3 l must be a decimal number of um, got \"Inf\"" M3 l Inf M4 l Inf
+} -result {refused refused}
+test table-overflow {M3 at L 1e400, which Tcl reads as Inf} -body {
+    both_refuse overflow "FILE:[line_of M3]: M3 l must be a decimal number of um, got \"1e400\"" M3 l 1e400 M4 l 1e400
+} -result {refused refused}
+test table-hex {MS0 at W 0x1, which Tcl reads as 1} -body {
+    both_refuse hex "FILE:[line_of MS0]: MS0 w must be a decimal number of um, got \"0x1\"" MS0 w 0x1
+} -result {refused refused}
+test table-negative {M1 and M2 at W -4} -body {
+    both_refuse negative "FILE:[line_of M1]: M1 w must be 0.42 to 8 um, got -4" M1 w -4 M2 w -4
+} -result {refused refused}
+test table-fingers-zero {MB with no fingers} -body {
+    both_refuse zero "FILE:[line_of MB]: MB fingers must be a positive whole number, got \"0\"" MB fingers 0
+} -result {refused refused}
+test table-npc-length {M1 to M4 at L 0.355, where the gate contacts' nitride cuts are drawn as one} -body {
+    set path [write_table npc_length [altered M1 l 0.355 M2 l 0.355 M3 l 0.355 M4 l 0.355]]
+    accepted {filpair::gain_cell -table $path}
+} -result drawn
+test table-npc-inverter {MN and MP at L 0.355, one finger each} -body {
+    set path [write_table npc_inverter [altered MN l 0.355 MP l 0.355]]
+    accepted {filpair::gain_cell -table $path}
+} -result drawn
+
+# the documented range, a grid step past each limit and at it
+set limits {
+    M1 {M1 M2} w 0.42 8     M1 {M1 M2} l 0.15 2
+    M3 {M3 M4} w 0.42 8     M3 {M3 M4} l 0.15 2
+    MB {MB MT} w 0.42 6     MB {MB MT} l 0.15 2
+    MS0 {MS0 MS1 MS2} w 0.42 2     MS0 {MS0 MS1 MS2} l 0.15 5
+    MN {MN} w 0.42 2        MN {MN MP} l 0.15 1
+    MP {MP} w 0.42 2
+}
+foreach {first devices field low high} $limits {
+    foreach {case value verdict} [list \
+            below [expr {$low - 0.005}] refused low $low drawn \
+            high $high drawn above [expr {$high + 0.005}] refused] {
+        set value [format %.3f $value]
+        set changes [concat {*}[lmap device $devices {list $device $field $value}]]
+        if {$verdict eq "drawn"} {
+            test range-$first-$field-$case "$devices $field at $value" -body {
+                set path [write_table range_${first}_${field}_$case [altered {*}$changes]]
+                accepted {filpair::gain_cell -table $path}
+            } -result drawn
+        } else {
+            test range-$first-$field-$case "$devices $field at $value" -body {
+                both_refuse range_${first}_${field}_$case "FILE:[line_of $first]: $first $field must be $low to $high um, got $value" {*}$changes
+            } -result {refused refused}
+        }
+    }
+}
+foreach {first devices low high step} {M1 {M1 M2} 4 16 4  M3 {M3 M4} 4 16 4  MT {MT} 8 32 4} {
+    foreach {case value verdict} [list below [expr {$low - 1}] refused low $low drawn \
+            high $high drawn above [expr {$high + 1}] refused] {
+        set changes [concat {*}[lmap device $devices {list $device fingers $value}]]
+        if {$verdict eq "drawn"} {
+            test range-$first-fingers-$case "$devices with $value fingers" -body {
+                set path [write_table range_${first}_fingers_$case [altered {*}$changes]]
+                accepted {filpair::gain_cell -table $path}
+            } -result drawn
+        } else {
+            test range-$first-fingers-$case "$devices with $value fingers" -body {
+                both_refuse range_${first}_fingers_$case "FILE:[line_of $first]: $first fingers must be $low to $high, got $value" {*}$changes
+            } -result {refused refused}
+        }
+    }
+}
+
+# tables that place only with the blocks moved from their sizes
 test place-short-tail {MT with 8 fingers, a tail row shorter than the axis} -body {
     set path [write_table short_tail [altered MT fingers 8]]
-    refused {filpair::gain_cell -table $path} "$path: the cell cannot be drawn with these sizes: filpair::gain_cell: the axis misses"
-} -result refused
+    accepted {filpair::gain_cell -table $path}
+} -result drawn
 test place-narrow-tail {MB and MT at 2 um, so x would cross the tail row's buses} -body {
     set path [write_table narrow_tail [altered MB w 2 MT w 2]]
-    refused {filpair::gain_cell -table $path} "$path: the cell cannot be drawn with these sizes: filpair::gain_cell: x would cross"
-} -result refused
+    accepted {filpair::gain_cell -table $path}
+} -result drawn
+test place-wide-pair {a pair wider than the bottom band} -body {
+    set path [write_table wide_pair [altered M1 l 2 M2 l 2 M1 fingers 16 M2 fingers 16 MT w 0.42 MB w 0.42 MT fingers 8]]
+    accepted {filpair::gain_cell -table $path}
+} -result drawn
+test place-over-inverters {a pair that reaches over the inverters' n-well} -body {
+    set path [write_table over_inverters [altered M1 l 1.5 M2 l 1.5 M1 fingers 16 M2 fingers 16 MS0 l 0.15 MS1 l 0.15 MS2 l 0.15]]
+    accepted {filpair::gain_cell -table $path}
+} -result drawn
+test generator-cell-name {a subcircuit name that is no SPICE word} -body {
+    set netlist [file join $out named.spice]
+    set failed [catch {exec [info nameofexecutable] [file join $root cells gain_cell_schematic.tcl] $committed $netlist "gain cell" 2>@1} message]
+    list $failed [string match {gain_cell_schematic: the cell name must be *, got "gain cell"*} $message] [file exists $netlist]
+} -result {1 1 0}
+test generator-named {a fixed table's subcircuit is named as its cell, its header names its table} -body {
+    set netlist [file join $out named.spice]
+    exec [info nameofexecutable] [file join $root cells gain_cell_schematic.tcl] \
+        [file join $root tests cases gain_cell_table_straps_near.txt] $netlist gain_cell_straps_near
+    lrange [split [slurp $netlist] \n] 0 1
+} -result {{* gain_cell_straps_near: generated by cells/gain_cell_schematic.tcl from tests/cases/gain_cell_table_straps_near.txt, not edited by hand} {.subckt gain_cell_straps_near inp inn out ibias code0 code1 code2 vdd vss}}
+test score-prints {the random draw prints its count, whatever the count} -body {
+    set output [exec [info nameofexecutable] [file join $root tests gain_cell_score.tcl] -count 4 \
+        -work [file join build tests gain_cell score]]
+    regexp {gain cell score: [0-4] of 4 tables placed \(seed 18\)} $output
+} -result 1
 test build-unwritable {a GDS path in a folder that does not exist} -body {
     set gds [file join $out no_such_folder gain_cell.gds]
     set status [catch {exec env GDS=$gds magic -dnull -noconsole -rcfile $magicrc \
         [file join $root cells gain_cell_layout.tcl] < /dev/null 2>@1} message]
     list $status [string match "*gain_cell_layout: $gds was not written*" $message] [file exists $gds]
 } -result {1 1 0}
-test build-place {the real build on the short tail} -body {
-    build_refused [file join $out short_tail.txt] "[file join $out short_tail.txt]: the cell cannot be drawn"
-} -result refused
-test sizes-inverter-width {MP at another width, same length as MN} -body {
-    set path [write_table inverter_width [altered MP w 1]]
-    accepted {filpair::gain_cell -table $path}
-} -result drawn
-test sizes-inverter-length {MP at another length than MN} -body {
-    set path [write_table inverter_length [altered MP l 0.5]]
-    refused {filpair::gain_cell -table $path} "$path:[line_of MP]: MP must have the length of MN on line [line_of MN],"
-} -result refused
+
+# one verdict and one message from the layout and the schematic, over sizes in and out of range
+proc random_size {low high} {
+    return [format %.3f [expr {$low + 0.005 * int(rand() * (($high - $low) / 0.005 + 1))}]]
+}
+expr {srand(7)}
+for {set i 1} {$i <= 12} {incr i} {
+    set changes {}
+    foreach devices {{M1 M2} {M3 M4} {MB MT} {MS0 MS1 MS2} {MN MP}} high {{8 2} {8 2} {6 2} {2 5} {2 1}} {
+        lassign $high w_high l_high
+        set w [random_size 0.4 [expr {$w_high + 0.1}]]
+        set l [random_size 0.14 [expr {$l_high + 0.05}]]
+        foreach device $devices {
+            lappend changes $device w $w $device l $l
+        }
+    }
+    set path [write_table agree_$i [altered {*}$changes]]
+    test agree-$i "layout and schematic on random table $i" -body {
+        stub::reset
+        set layout [expr {[catch {filpair::gain_cell -table $path} message] ? $message : "drawn"}]
+        set netlist [file join $out agree.spice]
+        file delete -force $netlist
+        if {[catch {exec [info nameofexecutable] [file join $root cells gain_cell_schematic.tcl] $path $netlist 2>@1} schematic]} {
+            regsub {^gain_cell_schematic: } [lindex [split $schematic \n] 0] {} schematic
+        } else {
+            set schematic drawn
+        }
+        expr {$layout eq $schematic ? "same" : "layout: $layout | schematic: $schematic"}
+    } -result same
+}
 
 
 proc painted_rects {layer} {
@@ -436,5 +604,87 @@ test inputs-painted {inp and inn are each painted as one metal-2 rectangle} -con
     set m2 [lmap rect [painted_rects m2] {units $rect}]
     lmap net {inp inn} {llength [lsearch -all -exact $m2 [units [dict get $drawn wires $net]]]}
 } -result {1 1}
+
+# the fixed tables of the sign-off, each drawn with no gap under the spacing rule between two shapes
+proc subtract {piece rect} {
+    lassign $piece x0 y0 x1 y1
+    lassign $rect a0 b0 a1 b1
+    if {$a0 >= $x1 || $a1 <= $x0 || $b0 >= $y1 || $b1 <= $y0} {
+        return [list $piece]
+    }
+    set pieces {}
+    if {$a0 > $x0} {
+        lappend pieces [list $x0 $y0 $a0 $y1]
+    }
+    if {$a1 < $x1} {
+        lappend pieces [list $a1 $y0 $x1 $y1]
+    }
+    set left [expr {max($x0, $a0)}]
+    set right [expr {min($x1, $a1)}]
+    if {$b0 > $y0} {
+        lappend pieces [list $left $y0 $right $b0]
+    }
+    if {$b1 < $y1} {
+        lappend pieces [list $left $b1 $right $y1]
+    }
+    return $pieces
+}
+
+proc covered {box rects} {
+    set pieces [list $box]
+    foreach rect $rects {
+        set pieces [concat {*}[lmap piece $pieces {subtract $piece $rect}]]
+        if {![llength $pieces]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# shapes closer than the rule, where the gap between them is not filled by other shapes
+proc spacing_errors {layer space} {
+    set rects [lsort -unique [lmap rect [painted_rects $layer] {units $rect}]]
+    set errors {}
+    foreach a $rects {
+        lassign $a a0 b0 a1 b1
+        foreach c $rects {
+            lassign $c c0 d0 c1 d1
+            if {$c0 < $a0 || ($c0 == $a0 && $d0 <= $b0)} {
+                continue
+            }
+            set dx [expr {max(0, $c0 - $a1, $a0 - $c1)}]
+            set dy [expr {max(0, $d0 - $b1, $b0 - $d1)}]
+            if {($dx == 0 && $dy == 0) || $dx * $dx + $dy * $dy >= $space * $space} {
+                continue
+            }
+            set gap [list [expr {$dx ? min($a1, $c1) : max($a0, $c0)}] [expr {$dy ? min($b1, $d1) : max($b0, $d0)}] \
+                [expr {$dx ? max($a0, $c0) : min($a1, $c1)}] [expr {$dy ? max($b0, $d0) : min($b1, $d1)}]]
+            lassign $gap g0 h0 g1 h1
+            if {$g1 > $g0 && $h1 > $h0 && ![covered $gap $rects]} {
+                lappend errors "[filpair::rect_um $a] and [filpair::rect_um $c]"
+            }
+        }
+    }
+    return $errors
+}
+
+set cases [lsort [glob -directory [file join $root tests cases] gain_cell_table_*.txt]]
+test fixed-count {at least six fixed tables} -body {
+    expr {[llength $cases] >= 6}
+} -result 1
+test fixed-signed-off {every fixed table is a cell of the sign-off's library list} -body {
+    regexp {\[library\]\s*cells\s*=\s*\[([^]]*)\]} [slurp [file join $root signoff filpair.toml]] -> listed
+    set listed [regexp -all -inline {gain_cell_\w+} $listed]
+    set tables [exec [info nameofexecutable] [file join $root scripts cell_names.tcl] tables]
+    expr {[lsort $listed] eq [lsort $tables] ? "same" : "listed $listed, tables $tables"}
+} -result same
+foreach path [concat [list $committed] $cases] {
+    set name [file rootname [file tail $path]]
+    test spacing-$name "metal 2 and metal 3 of $name, drawn with the stub" -body {
+        stub::reset
+        filpair::gain_cell -table $path
+        list [spacing_errors m2 [filpair::rule_units m2.2]] [spacing_errors m3 [filpair::rule_units m3.2]]
+    } -result {{} {}}
+}
 
 cleanupTests

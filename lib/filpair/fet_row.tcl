@@ -179,6 +179,15 @@ proc filpair::gate_bar {geometry first last bar_y li_y} {
         return
     }
     paint_rect poly [list $x0 $y0 $x1 $y1]
+
+    # nitride cuts closer than npc.2 are drawn as one, since Magic leaves some such gaps open
+    set npc_gap [expr {[dict get $geometry pitch] - $cut - 2 * [rule_units licon.15]}]
+    if {$last > $first + 1 && $npc_gap < [rule_units npc.2]} {
+        set left [expr {[column_x $geometry [expr {$first + 1}]] - $cut / 2}]
+        set right [expr {[column_x $geometry $last] - $cut / 2 + $cut}]
+        paint_rect pc [list $left $cut_y0 $right $cut_y1]
+        return
+    }
     for {set j [expr {$first + 1}]} {$j <= $last} {incr j} {
         set cx [column_x $geometry $j]
         paint_rect pc [list [expr {$cx - $cut / 2}] $cut_y0 [expr {$cx - $cut / 2 + $cut}] $cut_y1]

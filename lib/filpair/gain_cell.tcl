@@ -4,95 +4,32 @@ proc filpair::gain_cell_defaults {} {
     return {table ? band_gap 1.0 row_gap 1.5 ring_width 0.34 ring_gap 0.4}
 }
 
-# primitive options from the device table
+# primitive options from the device table, once the table check has passed
 proc filpair::gain_cell_sizes {path devices} {
-    variable device_min
-    set roles {M1 pair M2 pair M3 load M4 load MB reference MT tail MN inverter MP inverter MS switch}
-    dict for {name device} $devices {
-        lassign $device role - w l - line
-        set key [expr {[regexp {^MS[0-9]+$} $name] ? "MS" : $name}]
-        if {![dict exists $roles $key]} {
-            error "$path:$line: the gain cell has no device $name"
-        }
-        set expected [dict get $roles $key]
-        if {$role ne $expected} {
-            error "$path:$line: $name must have the role $expected, got $role"
-        }
-        if {$w < $device_min(w) - 1e-9 || $l < $device_min(l) - 1e-9} {
-            error "$path:$line: $name must be at least $device_min(w) um wide and $device_min(l) um long, got w $w l $l"
-        }
+    check_device_table $path $devices
+    foreach name {M1 M3 MT MS0 MN MP} {
+        lassign [dict get $devices $name] - - w l fingers
+        set size($name) [list [um [grid_units $w]] [um [grid_units $l]] $fingers]
     }
-    foreach {name why} {
-        M1 "each pair row holds half of each device in runs of even length"
-        M3 "each load row holds half of each device in runs of even length"
-        MT "each side of MB holds half of MT in a run of even length"
-    } {
-        lassign [dict get $devices $name] - - - - fingers line
-        if {$fingers % 4} {
-            error "$path:$line: $name must have a multiple of 4 fingers, because $why, got $fingers"
-        }
-    }
-    foreach {name other} {M1 M2 M3 M4 MB MT MN MP} {
-        lassign [dict get $devices $name] - model w l - line
-        lassign [dict get $devices $other] - other_model other_w other_l - other_line
-        if {$name in {M1 M3} && ($model ne $other_model || $w != $other_w || $l != $other_l \
-                || [lindex [dict get $devices $name] 4] != [lindex [dict get $devices $other] 4])} {
-            error "$path:$other_line: $other must match $name on line $line, because the two are drawn as one matched group"
-        }
-        if {$name eq "MB" && ($w != $other_w || $l != $other_l)} {
-            error "$path:$other_line: $other must have the width and length of $name on line $line, because the two share one row"
-        }
-        if {$name eq "MN" && $l != $other_l} {
-            error "$path:$other_line: $other must have the length of $name on line $line, because each inverter is drawn with one gate length"
-        }
-    }
-    foreach {name model} {M1 nfet_01v8 M3 pfet_01v8 MB nfet_01v8 MN nfet_01v8 MP pfet_01v8} {
-        lassign [dict get $devices $name] - given - - - line
-        if {$given ne $model} {
-            error "$path:$line: $name must be $model, got $given"
-        }
-    }
-    lassign [dict get $devices MB] - - tail_w tail_l reference line
-    lassign [dict get $devices MT] - - - - tail tail_line
-    if {$reference != 2} {
-        error "$path:$line: MB must have 2 fingers, because the tail row holds the reference as one pair at its centre"
-    }
-
-    # one switch row a code bit
-    set switch_w {}
-    set bits 0
-    while {[dict exists $devices MS$bits]} {
-        lassign [dict get $devices MS$bits] - model w l count line
-        if {$count != (1 << $bits)} {
-            error "$path:$line: MS$bits must have [expr {1 << $bits}] fingers, because code bit $bits drives 2^$bits unit switches"
-        }
-        if {$switch_w ne "" && ($w != $switch_w || $l != $switch_l)} {
-            error "$path:$line: MS$bits must have the width and length of MS0, because every unit switch is the same"
-        }
-        set switch_w $w
-        set switch_l $l
-        incr bits
-    }
-    if {$bits != 3} {
-        error "$path: expected switch groups MS0 to MS2, found $bits"
-    }
-
-    lassign [dict get $devices M1] - - pair_w pair_l pair_fingers
-    lassign [dict get $devices M3] - - load_w load_l load_fingers
-    lassign [dict get $devices MN] - - wn linv
-    lassign [dict get $devices MP] - - wp
+    lassign $size(M1) pair_w pair_l pair_fingers
+    lassign $size(M3) load_w load_l load_fingers
+    lassign $size(MT) tail_w tail_l tail
+    lassign $size(MS0) switch_w switch_l
+    lassign $size(MN) wn linv
+    lassign $size(MP) wp
     return [dict create \
         cc_pair [list -w $pair_w -l $pair_l -fingers $pair_fingers -dummies 1] \
         mirror_load [list -w $load_w -l $load_l -fingers $load_fingers -dummies 1] \
         tail_mirror [list -w $tail_w -l $tail_l -ratio [expr {$tail / 2}] -dummies 1] \
-        switch_bank [list -w $switch_w -l $switch_l -bits $bits -wn $wn -wp $wp -linv $linv]]
+        switch_bank [list -w $switch_w -l $switch_l -bits 3 -wn $wn -wp $wp -linv $linv]]
 }
 
 proc filpair::gain_cell_check {who arglist} {
     set p [options $who [gain_cell_defaults] $arglist]
     dict with p {}
-    require_number $who band_gap $band_gap 0.5
-    require_number $who row_gap $row_gap 1.0
+    variable limit
+    require_size $who band_gap $band_gap 0.5 $limit(cell_gap)
+    require_size $who row_gap $row_gap 1.0 $limit(cell_gap)
     ring_check $who $ring_width $ring_gap
     return $p
 }
@@ -145,6 +82,10 @@ proc filpair::gain_cell_draw {p sizes} {
     set options [list -ring_width $ring_width -ring_gap $ring_gap]
     set m3_width [expr {[rule_units via2.1a] + 2 * [rule_units m3.4]}]
     set m2_width [expr {[rule_units via2.1a] + 2 * [rule_units via2.4]}]
+    set half [expr {$m3_width / 2}]
+    set thick [grid_units $ring_width]
+    set clearance [rule_units nwell.2a]
+    set well_reach [rule_units difftap.10]
 
     # boxes at the origin
     foreach name {cc_pair mirror_load tail_mirror switch_bank} {
@@ -173,28 +114,64 @@ proc filpair::gain_cell_draw {p sizes} {
     set bank_y [expr {-$sy0}]
     set axis [expr {$width / 2}]
 
-    # pair over both, load over the pair, each centred on the axis
+    # x crosses to the switches between their first two rows, under the tail row's buses
+    set switches [dict get $shape(switch_bank) switches]
+    lassign [rect_units [dict get [lindex $switches 0] drain_m2 A]] - - - first_bus_top
+    lassign [rect_units [dict get [lindex $switches 1] drain_m2 A]] - second_bus_bottom
+    # the via onto the strap has the tallest metal-2 pad
+    set pad [expr {max($m2_width / 2, [rule_units via.1a] / 2 + [rule_units m2.5])}]
+    set x_y [expr {$bank_y + $first_bus_top + [rule_units m2.2] + $pad}]
+    if {$x_y + $pad + [rule_units m2.2] > $bank_y + $second_bus_bottom} {
+        error "$who: no room for x between the first two switch rows"
+    }
+    lassign [rect_units [dict get $shape(tail_mirror) row drain_m2 T]] t0 bus_bottom t1
+    set tail_y [expr {max($tail_y, $x_y + $pad + [rule_units m2.2] - $bus_bottom)}]
+
+    # the axis stays over MT's drain bus, clear of the tail row's own metal-3 strap
+    lassign [rect_units [lindex [dict get $shape(tail_mirror) pins tail] 1]] strap_left
+    set lowest [expr {$tail_x + $t0 + [rule_units via2.4a] + [rule_units via2.1a]}]
+    set highest [expr {$tail_x + min($t1 - [rule_units via2.4a] - [rule_units via2.1a], \
+        $strap_left - [rule_units m3.2] - $half)}]
+    set axis [expr {min(max($axis, $lowest), $highest)}]
+
+    # pair over the band, clear of the inverters' n-well, and the load over the pair
     lassign [rect_units [dict get $shape(switch_bank) p_ring]] - - - p_ring_top
-    set floor [expr {max($ty1 - $ty0, $bank_y + $p_ring_top)}]
+    lassign [rect_units [dict get $shape(switch_bank) n_ring]] nx0 ny0 nx1 ny1
+    set n_left [expr {$bank_x + $nx0}]
+    set n_right [expr {$bank_x + $nx1}]
+    set n_top [expr {$bank_y + $ny1}]
+    set floor [expr {max($tail_y + $ty1, $bank_y + $p_ring_top)}]
     lassign $box(cc_pair) px0 py0 px1 py1
     set pair_x [expr {$axis - $pair_centre}]
+    if {$pair_x + $px1 + $clearance > $n_left && $pair_x + $px0 - $clearance < $n_right} {
+        set floor [expr {max($floor, $n_top)}]
+    }
     set pair_y [expr {$floor + [grid_units $row_gap] - $py0}]
     lassign $box(mirror_load) lx0 ly0 lx1 ly1
     set load_x [expr {$axis - $load_centre}]
     set load_y [expr {$pair_y + $py1 + [grid_units $row_gap] - $ly0}]
-    if {$pair_x + $px0 < 0 || $pair_x + $px1 > $width || $load_x + $lx0 < 0 || $load_x + $lx1 > $width} {
-        error "$who: the pair and the load are wider than the bottom band"
+    if {$load_x + $lx1 + $clearance > $n_left && $load_x + $lx0 - $clearance < $n_right} {
+        set load_y [expr {max($load_y, $n_top + 2 * $well_reach + $clearance - $ly0)}]
     }
-    lassign [rect_units [dict get $shape(switch_bank) n_ring]] nx0 - - n_ring_top
-    if {$pair_x + $px1 >= $bank_x + $nx0} {
-        error "$who: the pair reaches over the inverters' n-well"
+
+    # vdd drops beside the pair onto the inverters' n+ ring
+    set drop [expr {max(($n_left + $n_right) / 2, $pair_x + $px1 + $clearance + $thick / 2)}]
+
+    # the cell is as wide on each side of the axis, so the inputs are mirror images
+    set left [expr {min(0, $pair_x + $px0, $load_x + $lx0)}]
+    set right [expr {max($width, $pair_x + $px1, $load_x + $lx1, $drop + $thick / 2)}]
+    set reach [expr {max($axis - $left, $right - $axis)}]
+    set shift [expr {$reach - $axis}]
+    set width [expr {2 * $reach}]
+    foreach name {axis tail_x bank_x pair_x load_x drop n_left n_right} {
+        incr $name $shift
     }
 
     set tail [tail_mirror {*}[dict get $sizes tail_mirror] {*}$options -x [um $tail_x] -y [um $tail_y]]
     set bank [switch_bank {*}[dict get $sizes switch_bank] {*}$options -x [um $bank_x] -y [um $bank_y]]
     set pair [cc_pair {*}[dict get $sizes cc_pair] {*}$options -x [um $pair_x] -y [um $pair_y]]
     set load [mirror_load {*}[dict get $sizes mirror_load] {*}$options -x [um $load_x] -y [um $load_y]]
-    set top [lindex [rect_units [dict get $load bbox]] 3]
+    set top [expr {max([lindex [rect_units [dict get $load bbox]] 3], [lindex [rect_units [dict get $bank bbox]] 3])}]
 
     # x and out, a mirrored pair of metal-3 risers from the pair's drains to the load's
     set risers {}
@@ -210,35 +187,25 @@ proc filpair::gain_cell_draw {p sizes} {
     }
     set riser_bottom [expr {min($x_bottom, $out_bottom)}]
     set riser_top [expr {max($x_top, $out_top)}]
-    set half [expr {$m3_width / 2}]
+    lassign [rect_units [dict get $load bbox]] load_left load_bottom load_right load_top
     set wires {}
     foreach net {x out} {
         lassign [dict get $risers $net] at_pair at_load
-        set lower [list [expr {$at_pair - $half}] $riser_bottom [expr {$at_pair + $half}] $riser_top]
-        paint_rect m3 $lower
-        dict set wires $net $lower
-        if {$at_load != $at_pair} {
-            lassign [rect_units [dict get $load bbox]] - load_bottom
-            paint_rect m3 [list [expr {min($at_pair, $at_load) - $half}] [expr {$load_bottom - $m3_width}] \
-                [expr {max($at_pair, $at_load) + $half}] $load_bottom]
-            paint_rect m3 [list [expr {$at_load - $half}] [expr {$load_bottom - $m3_width}] [expr {$at_load + $half}] $riser_top]
+        if {$at_load == $at_pair} {
+            set lower [list [expr {$at_pair - $half}] $riser_bottom [expr {$at_pair + $half}] $riser_top]
+            paint_rect m3 $lower
+        } else {
+            # the pair's strap turns under the load, since two straps side by side may be closer than m3.2
+            set turn [expr {$load_bottom - $m3_width}]
+            set lower [list [expr {$at_pair - $half}] $riser_bottom [expr {$at_pair + $half}] $load_bottom]
+            paint_rect m3 $lower
+            paint_rect m3 [list [expr {min($at_pair, $at_load) - $half}] $turn [expr {max($at_pair, $at_load) + $half}] $load_bottom]
+            paint_rect m3 [list [expr {$at_load - $half}] $turn [expr {$at_load + $half}] $riser_top]
         }
+        dict set wires $net $lower
     }
 
     # x down to the switches' common source, under the tail row's buses
-    set switches [dict get $bank switches]
-    lassign [rect_units [dict get [lindex $switches 0] drain_m2 A]] - - - first_bus_top
-    lassign [rect_units [dict get [lindex $switches 1] drain_m2 A]] - second_bus_bottom
-    # the via onto the strap has the tallest metal-2 pad
-    set pad [expr {max($m2_width / 2, [rule_units via.1a] / 2 + [rule_units m2.5])}]
-    set x_y [expr {$first_bus_top + [rule_units m2.2] + $pad}]
-    if {$x_y + $pad + [rule_units m2.2] > $second_bus_bottom} {
-        error "$who: no room for x between the first two switch rows"
-    }
-    lassign [rect_units [dict get $tail row drain_m2 T]] - tail_bus_bottom
-    if {$x_y + $pad + [rule_units m2.2] > $tail_bus_bottom} {
-        error "$who: x would cross the tail row's drain buses"
-    }
     lassign [rect_units [lindex [dict get $bank pins a] 1]] a0 a_bottom a1 a_top
     set a_x [expr {($a0 + $a1) / 2}]
     if {$x_y < $a_bottom + [rule_units via.5a] || $x_y > $a_top - [rule_units via.5a]} {
@@ -250,12 +217,23 @@ proc filpair::gain_cell_draw {p sizes} {
     via1_at $a_x $x_y y
     dict set wires x_branch [list $x_pair $x_y $a_x $riser_bottom]
 
-    # out down to the switches' drain strap
+    # out down to the switches' drain strap, straight over the switch rows where it can
     lassign [rect_units [lindex [dict get $bank pins b] 1]] b0 - b1 b_top
     set b_x [expr {($b0 + $b1) / 2}]
-    paint_rect m3 [list [expr {$out_pair - $half}] [expr {$b_top - $m3_width}] [expr {$out_pair + $half}] $riser_bottom]
-    paint_rect m3 [list [expr {$b_x - $half}] [expr {$b_top - $m3_width}] [expr {$out_pair + $half}] $b_top]
-    dict set wires out_branch [list $b_x [expr {$b_top - $m3_width}] $out_pair $riser_bottom]
+    lassign [rect_units [lindex [dict get $bank pins code0] 1]] code_left
+    lassign [rect_units [dict get $pair bbox]] pair_left pair_bottom pair_right
+    if {$out_pair >= $b_x && $out_pair + $half + [rule_units m3.2] <= $code_left} {
+        set turn [expr {$b_top - $m3_width}]
+        set branch_y $turn
+    } else {
+        # otherwise it turns in the gap under the pair, which is clear of every metal-3 wire
+        set turn [expr {$pair_bottom - ([grid_units $row_gap] + $m3_width) / 2}]
+        paint_rect m3 [list [expr {$b_x - $half}] [expr {$b_top - $m3_width}] [expr {$b_x + $half}] [expr {$turn + $m3_width}]]
+        set branch_y [expr {min($turn, $b_top - $m3_width)}]
+    }
+    paint_rect m3 [list [expr {$out_pair - $half}] $turn [expr {$out_pair + $half}] $riser_bottom]
+    paint_rect m3 [list [expr {min($b_x, $out_pair) - $half}] $turn [expr {max($b_x, $out_pair) + $half}] [expr {$turn + $m3_width}]]
+    dict set wires out_branch [list [expr {min($b_x, $out_pair)}] $branch_y [expr {max($b_x, $out_pair)}] $riser_bottom]
 
     # tail from the middle of MT's drain bus up to the middle of the pair's source bus
     lassign [rect_units [dict get $tail row drain_m2 T]] t0 tail_bus_bottom t1 tail_bus_top
@@ -310,21 +288,34 @@ proc filpair::gain_cell_draw {p sizes} {
     }
 
     # vss: the three p+ rings joined on metal 1
-    lassign [rect_units [dict get $tail bbox]] - - tail_ring_right tail_ring_top
-    lassign [rect_units [dict get $bank p_ring]] bank_ring_left - - bank_ring_top
-    lassign [rect_units [dict get $pair bbox]] pair_left pair_bottom pair_right
-    set thick [grid_units $ring_width]
-    paint_rect m1 [list $tail_ring_right 0 $bank_ring_left $thick]
-    paint_rect m1 [list $pair_left $tail_ring_top [expr {$pair_left + $thick}] $pair_bottom]
-    paint_rect m1 [list [expr {$pair_right - $thick}] $bank_ring_top $pair_right $pair_bottom]
-    dict set pins vss [list m1 [rect_um [list 0 0 $tail_ring_right $thick]]]
+    lassign [rect_units [dict get $tail bbox]] tail_ring_left tail_ring_bottom tail_ring_right tail_ring_top
+    lassign [rect_units [dict get $bank p_ring]] bank_ring_left - bank_ring_right bank_ring_top
+    paint_rect m1 [list $tail_ring_right $tail_ring_bottom $bank_ring_left [expr {$tail_ring_bottom + $thick}]]
+    set side [expr {max($pair_left, $tail_ring_left)}]
+    paint_rect m1 [list $side $tail_ring_top [expr {$side + $thick}] $pair_bottom]
+    # the right strap lands on the switch bank's ring where it is clear of the n-well, else on the tail's
+    set side [expr {min($pair_right, $bank_ring_right, $n_left - $clearance)}]
+    if {$side - $thick >= $bank_ring_left} {
+        paint_rect m1 [list [expr {$side - $thick}] $bank_ring_top $side $pair_bottom]
+    } else {
+        set side [expr {min($pair_right, $tail_ring_right)}]
+        paint_rect m1 [list [expr {$side - $thick}] $tail_ring_top $side $pair_bottom]
+    }
+    if {$tail_ring_bottom == 0} {
+        dict set pins vss [list m1 [rect_um [list $tail_ring_left 0 $tail_ring_right $thick]]]
+    } else {
+        dict set pins vss [list m1 [rect_um [list $bank_ring_left 0 $bank_ring_right $thick]]]
+    }
 
     # vdd: the load's n+ ring down to the inverters' ring
-    lassign [rect_units [dict get $load bbox]] load_left load_bottom load_right load_top
     lassign [rect_units [dict get $bank n_ring]] n0 - n1 n_top
-    set drop [expr {($n0 + $n1) / 2}]
-    paint_rect m1 [list $load_right $load_bottom [expr {$drop + $thick / 2}] [expr {$load_bottom + $thick}]]
+    if {$drop + $thick / 2 > $load_right} {
+        paint_rect m1 [list $load_right $load_bottom [expr {$drop + $thick / 2}] [expr {$load_bottom + $thick}]]
+    }
     paint_rect m1 [list [expr {$drop - $thick / 2}] [expr {$n_top - $thick}] [expr {$drop + $thick / 2}] [expr {$load_bottom + $thick}]]
+    if {$drop + $thick / 2 > $n1} {
+        paint_rect m1 [list [expr {$n1 - $thick}] [expr {$n_top - $thick}] [expr {$drop + $thick / 2}] $n_top]
+    }
     dict set pins vdd [list m1 [rect_um [list $load_left [expr {$load_top - $thick}] $load_right $load_top]]]
 
     # inner nets that the benches probe

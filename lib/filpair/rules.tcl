@@ -24,6 +24,8 @@ namespace eval filpair {
         licon.11    0.055
         licon.14    0.19
         licon.9     0.11
+        licon.15    0.1
+        npc.2       0.27
         psdm.5a     0.125
         li.1        0.17
         li.3        0.17
