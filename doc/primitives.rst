@@ -107,9 +107,11 @@ The row is drawn with a contact column on every diffusion (licon, li, mcon and a
 strip). The contacted pitch is L + 0.28 um. On the source side, opposite the gates, a
 local-interconnect bus joins the source columns and the dummies' poly bars, and a metal-1 bus
 runs over it. On the gate side, each letter has its own poly bar over each of its runs with
-poly contacts between the fingers, and its own local-interconnect bus across the row. Above
-them, each letter has a metal-2 drain bus, reached through via1 by the metal-1 strips of its
-drain columns.
+poly contacts between the fingers, and its own local-interconnect bus across the row. Under
+an L of 0.36 um the nitride cuts that Magic grows around neighbouring poly contacts would lie
+closer than npc.2, and Magic leaves a gap of 0.265 um (at L 0.355) open, so the contacts of a
+bar are then drawn as one poly contact along it. Above them, each letter has a metal-2 drain
+bus, reached through via1 by the metal-1 strips of its drain columns.
 
 Returned keys: ``bbox``, ``diff``, ``pitch``, ``gates`` (letter and gate rectangle for every
 finger), ``gate_li`` (bus for each letter), ``drain_m2`` (bus for each letter), ``source_li``,
@@ -338,13 +340,11 @@ ring_width  0.34       width of every ring
 ring_gap    0.4        space from each group to its ring
 =========== ========== ==================================================================
 
-The table is read by ``filpair::read_device_table``, which the schematic generator uses too.
-It must list every device with its role, at least 0.42 um wide and 0.15 um long. M1 and M2
-must be equal, and so must M3 and M4. M1 and M3 have a multiple of 4 fingers, MB exactly 2
-and MT a multiple of 4, MB and MT share a width and length, MS0 to MS2 have 1, 2 and 4
-fingers, and MN and MP share a length. A table that breaks one of these raises an error naming
-the file and line. The cell is then placed once without painting (``filpair::measured``), so a
-table whose devices the floorplan cannot place raises an error naming the file before the
+The table is read by ``filpair::read_device_table`` and held to the range and the rules of the
+"Device table" section of doc/layout.rst by ``filpair::check_device_table``. The schematic
+generator runs the same check and the same placement, so both accept exactly the same tables,
+and every refusal names the file, the line and the field. The cell is then placed once without
+painting (``filpair::measured``), so a table that cannot be placed raises an error before the
 first shape is painted.
 
 Returned keys: ``sizes`` (the options given to each primitive), ``axis``, ``bbox``, ``pins``

@@ -307,4 +307,18 @@ foreach {gap least} {band_gap 0.5 row_gap 1} {
     } -result refused
 }
 
+# poly contacts of a bar: one along it where the nitride cuts would be closer than npc.2
+proc poly_contacts {l} {
+    stub::reset
+    filpair::fet_row -type n -w 1 -l $l -pattern dAAAAd
+    return [llength [lsearch -all -exact $stub::calls {paint pc}]]
+}
+# each dummy has a poly contact of its own as well
+test fet_row-npc-merged {at L 0.355 the three contacts of a four-finger bar are drawn as one} -body {
+    poly_contacts 0.355
+} -result 3
+test fet_row-npc-apart {at L 0.36 the nitride cuts keep npc.2, and each contact is drawn alone} -body {
+    poly_contacts 0.36
+} -result 5
+
 cleanupTests
