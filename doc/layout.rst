@@ -45,7 +45,8 @@ MP     inverter  pfet_01v8 0.42 to 2    0.15 to 1  1
 
 M2 must equal M1 and M4 must equal M3 in model, width, length and fingers, because each pair is
 drawn as one matched group. MB shares MT's width and length in the tail row, MS1 and MS2 share
-MS0's, and MP shares MN's length. Every table in the range is placed and drawn.
+MS0's, and MP shares MN's length. The floorplan is built to place every table in the range, and
+"Placement of other tables" gives the tables that CI draws and the score of a random draw.
 
 Floorplan
 ---------
@@ -194,7 +195,9 @@ gain_cell_straps_near   the pair's and the load's drain straps 0.52 um apart, jo
 
 ``make gain-cell-score`` draws 200 tables at random over the range, with a fixed seed, places
 each under the unit tests' stub of Magic and prints how many are placed, with the reason for
-each refusal. The count is a score and fails nothing.
+each refusal. The count is a score and fails nothing. At commit 7aef77e it placed 200 of 200
+(seed 18). The stub paints nothing, so the score says nothing of DRC or LVS, which only the six
+tables above are held to.
 
 Faults drawn on the cell
 ------------------------
