@@ -183,10 +183,12 @@ they give is compared with the code read at the cell's pins. The bench prints
 ``codes_out_of_order``, the number of windows in which the two differ, and the project row
 cosim_order holds it at 0 at the seven corners. The gain comparison alone cannot see a wrong
 order, because each window's transient gain is compared with the ac gain of the code that the
-cell received. A register whose outputs 0 and 1 reach the cell swapped reads 0.00063 dB on the
-schematic at tt, and it puts codes 1, 2, 5 and 6 out of order. That wiring is the planted fault
-register_outputs_swapped in signoff/filpair.toml, which cosim_order catches with 4 codes out of
-order at every corner.
+cell received. A register whose outputs 0 and 1 reach the cell swapped puts codes 1, 2, 5 and 6
+out of order, yet its gain_error_db is 0.00063 dB on the schematic at tt (``signoff sim
+signoff/filpair.toml cosim --schematic`` on a copy with the fault's patch applied, at commit
+1520696). That wiring is the planted fault register_outputs_swapped in signoff/filpair.toml. In
+the fault run of ``signoff run signoff/filpair.toml`` at commit a3da92e, cosim_order caught it
+with 4 codes out of order at each of the seven corners.
 
 The amplitude is set by the top code, where the output swing is largest. In runs of a copy of
 the deck on the schematic at tt with the amplitude changed, the top code's transient gain read
