@@ -29,7 +29,7 @@ PLOT_VENV := build/plot-venv
 
 .PHONY: all layouts schematics table-schematics gain-cell-score sizing test unit check-layout check-generated check-datasheet check-register \
 	check-symbol check-model datasheet schematic-results layout-picture signoff pending clean lef model \
-	model-figures crossings monte-carlo monte-carlo-repeat input-range plots $(BENCHES:%=bench-%)
+	model-figures crossings monte-carlo monte-carlo-repeat input-range half-width plots $(BENCHES:%=bench-%)
 
 all: sizing schematics layouts build/lef/gain_cell.lef build/models/gain_cell.osdi
 
@@ -160,6 +160,11 @@ monte-carlo-repeat:
 input-range:
 	$(TCLSH) scripts/input_range.tcl run build/studies/input_range doc/input_range.csv
 	$(TCLSH) doc/input_range_table.tcl doc/input_range.csv doc/input_range.rst
+
+# the input pair at half width on a patched copy: the fault's own row, every crossing, and offset samples
+half-width:
+	$(TCLSH) scripts/half_width.tcl run build/studies/half_width doc/half_width.csv
+	$(TCLSH) scripts/half_width.tcl table doc/half_width.csv doc/half_width.rst
 
 # matplotlib comes from PyPI into a folder of its own, for the datasheet's figures only
 $(PLOT_VENV)/bin/python:

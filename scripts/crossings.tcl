@@ -4,6 +4,7 @@ package require csv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root doc crossings_table.tcl]
 source [file join $root scripts study_commit.tcl]
+source [file join $root scripts sim_log.tcl]
 set tool crossings
 
 set config signoff/studies.toml
@@ -85,64 +86,17 @@ proc simulate {dir plan} {
         }
         set status [lindex $code 2]
     }
-    set f [open [file join $dir $name.status] w]
-    puts $f $status
-    close $f
+    save_status [file join $dir $name.status] $status
     puts "$name: exit $status after [expr {[clock seconds] - $start}] s"
 }
 
-# every line of signoff sim's output is known, and a non-zero exit is due to missed rows alone
+# a non-zero exit is due to missed rows alone
 proc judge_log {dir name} {
-    set path [file join $dir $name.status]
-    if {![file exists $path]} {
-        fail "no $path"
-    }
-    set status [string trim [slurp $path]]
-    if {![string is integer -strict $status]} {
-        fail "$path: \"$status\" is not an exit status"
-    }
-    set path [file join $dir $name.log]
-    if {![file exists $path]} {
-        fail "no $path"
-    }
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    set missed {}
-    set closed 0
-    set count 0
-    foreach line [split [string trimright [slurp $path] \n] \n] {
-        incr count
-        if {$closed} {
-            fail "$path:$count: a line after the closing line"
-        }
-        if {[regexp {^row (\w+), (met|missed): } $line -> row verdict]} {
-            if {$verdict eq "missed"} {
-                lappend missed $row
-            }
-        } elseif {[regexp {^row (\w+), } $line]} {
-            fail "$path:$count: $line"
-        } elseif {[regexp {^Not a sign-off\. } $line]} {
-            set closed 1
-        } elseif {[regexp {^\w+ \S+(?: \w+=\S+)*(?: mismatch)?: (.*)$} $line -> body]} {
-            foreach item [split [string map {", " \x01} $body] \x01] {
-                if {![regexp "^\\w+=$number\$" $item] && ![regexp "^\\w+=$number\\.\\.$number\\(sigma $number\\)\$" $item]} {
-                    fail "$path:$count: a run gave no figures: $line"
-                }
-            }
-        } else {
-            fail "$path:$count: cannot read \"$line\""
-        }
-    }
-    if {!$closed} {
-        fail "$path: no closing line, so signoff sim did not finish"
-    }
-    if {$status == 0 && [llength $missed]} {
-        fail "$path: signoff sim exited 0 though [series $missed] missed"
-    }
-    if {$status != 0 && ($status != 1 || ![llength $missed])} {
-        fail "$path: signoff sim exited $status"
-    }
-    if {[llength $missed]} {
-        puts "$name: signoff sim exited 1 because [series [lsort -unique $missed]] missed at some crossings"
+    set status [read_status [file join $dir $name.status]]
+    set lines [judge_sim [file join $dir $name.log] $status]
+    if {[llength $lines]} {
+        set missed [lsort -unique [lmap line $lines {regsub {^row (\w+),.*$} $line {\1}}]]
+        puts "$name: signoff sim exited 1 because [series $missed] missed at some crossings"
     }
 }
 
