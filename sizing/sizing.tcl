@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $here lib.tcl]
+foreach name {files corners ngspice fits table lambdas report} {
+    source [file join $here $name.tcl]
+}
 source [file join $here targets.tcl]
 
 if {![info exists env(PDK_ROOT)]} {

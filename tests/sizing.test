@@ -2,7 +2,9 @@ set argv {}
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root sizing lib.tcl]
+foreach name {files corners ngspice fits table lambdas report} {
+    source [file join $root sizing $name.tcl]
+}
 source [file join $root sizing targets.tcl]
 set pdk $::env(PDK_ROOT)
 set work [file join $root build tests sizing]
