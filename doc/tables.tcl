@@ -125,46 +125,133 @@ proc record {values path row where netlist} {
     return $record
 }
 
-# [[KIND]] blocks of a TOML file, as dicts of their keys; strings lose their quotes, and
-# inline tables and arrays are kept as written. A line of another form inside such a block
-# fails, so an array split over lines must not stand in one. Other sections are skipped.
+# one line of an array over several lines, expecting an item or a comma at its start; returns
+# what to expect next, the items as written, and the text from the closing bracket on, if any
+proc array_line {text expect item} {
+    set items {}
+    while 1 {
+        set text [string trimleft $text]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            return [list $expect $items ""]
+        }
+        if {[string index $text 0] eq "\]"} {
+            if {![regexp {^\]\s*(?:#.*)?$} $text]} {
+                error "cannot read \"$text\""
+            }
+            return [list $expect $items $text]
+        }
+        if {$expect eq "comma"} {
+            if {[string index $text 0] ne ","} {
+                error "a comma is missing before \"$text\""
+            }
+            set text [string range $text 1 end]
+            set expect item
+            continue
+        }
+        # an item must end at a delimiter, or 1.5 would be taken as 1
+        if {![regexp [string map [list ITEM $item] {^ITEM(?=[\s,#\]]|$)}] $text value]} {
+            error "cannot read \"$text\""
+        }
+        lappend items $value
+        set text [string range $text [string length $value] end]
+        set expect comma
+    }
+}
+
+# [[KIND]] blocks of a TOML file, as dicts of their keys; strings lose their quotes, inline
+# tables and one-line arrays are kept as written, and an array over several lines comes back
+# on one line as ["a", "b"]. Every line of the file is read, whatever its section, and one
+# that cannot be read fails, as does a key given twice in one block or table.
 proc read_blocks {path kind} {
+    set chars {(?:[^"\\]|\\(?:[btnfr"\\]|u[0-9A-Fa-f]{4}|U[0-9A-Fa-f]{8}))*}
+    set scalar {(?:[-+]?[0-9][0-9_]*(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?|true|false)}
+    set atom [string map [list CHARS $chars SCALAR $scalar] {(?:"CHARS"|SCALAR)}]
+    set flat [string map [list ATOM $atom] {\[\s*(?:ATOM\s*(?:,\s*ATOM\s*)*,?\s*)?\]}]
+    set entry [string map [list ATOM $atom FLAT $flat] {[\w-]+\s*=\s*(?:ATOM|FLAT)}]
+    set table [string map [list ENTRY $entry] {\{\s*(?:ENTRY\s*(?:,\s*ENTRY\s*)*)?\}}]
+    set item [string map [list ATOM $atom TABLE $table FLAT $flat] {(?:ATOM|TABLE|FLAT)}]
+    set end {\s*(?:#.*)?$}
+    set name {\s*([\w-]+(?:\.[\w-]+)*)\s*}
+    set blocks_header [string map [list NAME $name END $end] {^\[\[NAME\]\]END}]
+    set table_header [string map [list NAME $name END $end] {^\[NAME\]END}]
+
     set blocks {}
     set section ""
+    set place "the top of the file"
+    set block {}
+    set opened 0
     set number 0
     foreach line [split [slurp $path] \n] {
         incr number
         set line [string trim $line]
+
+        # rest of an array over several lines
+        if {$opened} {
+            if {[catch {array_line $line $expect $item} read]} {
+                if {[regexp $blocks_header $line] || [regexp $table_header $line]} {
+                    fail "$path:$opened: the array of $key is not closed before line $number"
+                }
+                fail "$path:$number: in the array of $key opened on line $opened, $read"
+            }
+            lassign $read expect items tail
+            lappend values {*}$items
+            if {$tail ne ""} {
+                dict set block $key "\[[join $values {, }]\]"
+                set opened 0
+            }
+            continue
+        }
+
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[([\w.]+)\]\]$} $line -> name] || [regexp {^\[([\w.]+)\]$} $line -> name]} {
+
+        # headers
+        if {[regexp $blocks_header $line -> header]} {
+            set heading "one \[\[$header\]\] block"
+        } elseif {[regexp $table_header $line -> header]} {
+            set heading "the \[$header\] table"
+        } else {
+            set heading ""
+        }
+        if {$heading ne ""} {
             if {$section eq $kind} {
                 lappend blocks $block
             }
-            set section $name
+            set section $header
+            set place $heading
             set block {}
             continue
         }
-        set quoted {"((?:[^"\\]|\\.)*)"}
-        set scalar {([-+]?[0-9][0-9_]*(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?|true|false)}
-        set inline {(\{[^{}]*\}|\[[^]]*\])}
-        set read 0
-        foreach form [list $quoted $scalar $inline] {
-            if {[regexp "^(\\w+)\\s*=\\s*$form\\s*(?:#.*)?\$" $line -> key value]} {
-                set read 1
-                break
-            }
-        }
-        if {!$read && $section eq $kind} {
+
+        # keys
+        if {![regexp {^([\w-]+)\s*=\s*(.*)$} $line -> key rest]} {
             fail "$path:$number: cannot read \"$line\""
         }
-        if {$section eq $kind} {
-            if {[dict exists $block $key]} {
-                fail "$path:$number: $key is given twice in one \[\[$kind\]\] block"
+        set tail "\]"
+        if {[string index $rest 0] eq "\["} {
+            if {[catch {array_line [string range $rest 1 end] item $item} read]} {
+                fail "$path:$number: cannot read \"$line\""
             }
-            dict set block $key $value
+            lassign $read expect values tail
+            set value [string range $rest 0 [expr {[string length $rest] - [string length $tail]}]]
+        } elseif {![regexp "^\"($chars)\"$end" $rest -> value]
+                && ![regexp "^($scalar)$end" $rest -> value]
+                && ![regexp "^($table)$end" $rest -> value]} {
+            fail "$path:$number: cannot read \"$line\""
         }
+        if {[dict exists $block $key]} {
+            fail "$path:$number: $key is given twice in $place"
+        }
+        if {$tail eq ""} {
+            set opened $number
+            continue
+        }
+        dict set block $key $value
+    }
+
+    if {$opened} {
+        fail "$path:$opened: the array of $key is not closed"
     }
     if {$section eq $kind} {
         lappend blocks $block
