@@ -18,7 +18,7 @@ BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 # committed files that a generator writes, and the run folders it writes them from
 GENERATED := sizing/device_table.txt cells/gain_cell.spice $(CELLS:%=cells/%.spice) $(TABLE_CELLS:%=cells/%.spice) \
 	tests/cases/code_register.vec models/gain_cell.va models/gain_cell.spice \
-	doc/crossings.rst doc/monte_carlo.rst doc/input_range.rst
+	doc/crossings.rst doc/monte_carlo.rst doc/input_range.rst doc/half_width.rst
 FRESH     := build/generated
 SIGNOFF_RUN := build/signoff/filpair
 # benches run again on the schematic, for the datasheet's comparison with the extracted cell
@@ -105,6 +105,7 @@ check-generated:
 	$(TCLSH) doc/crossings_table.tcl doc/crossings.csv $(FRESH)/doc/crossings.rst
 	$(TCLSH) doc/monte_carlo_table.tcl doc/monte_carlo.csv $(FRESH)/doc/monte_carlo.rst
 	$(TCLSH) doc/input_range_table.tcl doc/input_range.csv $(FRESH)/doc/input_range.rst
+	$(TCLSH) scripts/half_width.tcl table doc/half_width.csv $(FRESH)/doc/half_width.rst
 	$(TCLSH) scripts/check_generated.tcl $(FRESH) $(GENERATED)
 
 schematic-results:
@@ -148,13 +149,14 @@ crossings:
 	$(TCLSH) scripts/crossings.tcl run build/studies/crossings doc/crossings.csv
 	$(TCLSH) doc/crossings_table.tcl doc/crossings.csv doc/crossings.rst
 
+# a sample past its limit is written to both files like the others, and then the study fails
 monte-carlo:
-	$(TCLSH) scripts/monte_carlo.tcl run build/studies/monte_carlo doc/monte_carlo.csv
-	$(TCLSH) doc/monte_carlo_table.tcl doc/monte_carlo.csv doc/monte_carlo.rst
+	$(TCLSH) scripts/monte_carlo.tcl run build/studies/monte_carlo doc/monte_carlo.csv doc/monte_carlo.rst
 
 # the same study into another folder, held to the committed samples
 monte-carlo-repeat:
-	$(TCLSH) scripts/monte_carlo.tcl run build/studies/monte_carlo_repeat build/studies/monte_carlo_repeat.csv
+	$(TCLSH) scripts/monte_carlo.tcl run build/studies/monte_carlo_repeat build/studies/monte_carlo_repeat.csv \
+		build/studies/monte_carlo_repeat.rst
 	$(TCLSH) scripts/monte_carlo.tcl compare doc/monte_carlo.csv build/studies/monte_carlo_repeat.csv
 
 input-range:

@@ -28,16 +28,15 @@ proc unit_of {figure} {
 
 # max of the offset_sigma row
 proc offset_limit {path} {
-    set block ""
-    foreach chunk [lrange [split [string map {"\[\[spec\]\]" \x01} [slurp $path]] \x01] 1 end] {
-        if {[regexp -line {^name\s*=\s*"offset_sigma"\s*$} $chunk]} {
-            set block $chunk
+    foreach block [read_blocks $path spec] {
+        if {[dict exists $block name] && [dict get $block name] eq "offset_sigma"} {
+            if {![dict exists $block max] || ![is_number [dict get $block max]]} {
+                break
+            }
+            return [dict get $block max]
         }
     }
-    if {![regexp -line {^max\s*=\s*(\S+)\s*$} $block -> limit] || ![is_number $limit]} {
-        fail "$path: no max in the offset_sigma row"
-    }
-    return $limit
+    fail "$path: no max in the offset_sigma row"
 }
 
 set study [read_samples $csv]
@@ -96,6 +95,29 @@ if {$shared} {
         at each corner and the lines differ by process and temperature."
 }
 append text "\n\n"
-append text [table {corner samples "sigma (mV)" "limit (mV)" status} $offsets] \n
+append text [table {corner samples "sigma (mV)" "limit (mV)" status} $offsets] \n\n
+
+# samples past a row that every sample must hold, and the rows signoff sim reported missed
+set checked [sample_rows $limits_path]
+set misses [sample_misses [dict get $study sets] $checked]
+set missed [dict get $study missed]
+append text [heading "Misses"]
+if {![llength $checked]} {
+    append text "No row of $limits is held by every sample. "
+} elseif {![llength $misses]} {
+    append text "Every sample holds [series [lmap row $checked {dict get $row name}]]. "
+} else {
+    append text "[llength $misses] [expr {[llength $misses] == 1 ? "sample misses" : "samples miss"}] a row that every sample\
+        must hold.\n\n"
+    append text [table {seed corner figure value limit row} $misses] \n\n
+}
+if {![llength $missed]} {
+    append text "signoff sim reported no row missed.\n"
+} else {
+    append text "signoff sim reported [llength $missed] [expr {[llength $missed] == 1 ? "row" : "rows"}] missed::\n\n"
+    foreach line $missed {
+        append text "    $line\n"
+    }
+}
 
 write_file $out $text

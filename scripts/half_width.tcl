@@ -176,7 +176,7 @@ proc collect {dir csv} {
     }
     append text [join $header ,]\n
     foreach record $records {
-        append text [join $record ,]\n
+        append text [join [concat $record [dict get $rows [lindex $record 6] unit]] ,]\n
     }
     spit $csv $text
     puts "$::tool: [llength $records] figures in [relative $csv]"

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set tool input_range
 source [file join $root doc tables.tcl]
 source [file join $root scripts study_commit.tcl]
+source [file join $root scripts sim_log.tcl]
 set config signoff/studies.toml
 
 # run folder, bench, supply and corners of each signoff sim call
@@ -41,11 +42,26 @@ proc run {dir csv} {
             --out [file join $dir $group]]
         puts [join $command]
         set start [clock seconds]
-        if {[catch {exec {*}$command >& $log}]} {
+        set status 0
+        if {[catch {exec {*}$command >& $log} message options]} {
+            if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+                fail "signoff sim did not run: $message"
+            }
+            set status [lindex [dict get $options -errorcode] 2]
+        }
+        save_status [file join $dir $group.status] $status
+
+        # exit 1 is taken for a missed row alone, as in the crossings study
+        if {$status != 0 && ![regexp -line {^row \w+, missed: } [slurp $log]]} {
             set lines [lrange [split [string trimright [slurp $log] \n] \n] end-9 end]
             fail "$log: signoff sim $bench at vdd=$supply failed\n[join $lines \n]"
         }
-        puts "  [expr {[clock seconds] - $start}] s"
+        if {$status != 0} {
+            foreach line [judge_sim $log $status] {
+                puts "  $line"
+            }
+        }
+        puts "  [expr {[clock seconds] - $start}] s, exit $status"
     }
     collect $dir $csv
 }

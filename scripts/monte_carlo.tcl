@@ -4,8 +4,10 @@ package require csv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root doc tables.tcl]
 source [file join $root scripts study_commit.tcl]
+source [file join $root scripts sim_log.tcl]
 
 set config signoff/studies.toml
+set limits signoff/filpair.limits.toml
 
 # bench, corner and samples of each set, in the order they run
 set plan {
@@ -137,6 +139,58 @@ proc collect_set {dir bench corner count} {
     return $rows
 }
 
+# binding rows that every sample must hold: samples given, no statistic
+proc sample_rows {path} {
+    set rows {}
+    foreach block [read_blocks $path spec] {
+        if {![dict exists $block samples] || [dict exists $block statistic]} {
+            continue
+        }
+        if {[dict exists $block stretch] && [dict get $block stretch] eq "true"} {
+            continue
+        }
+        foreach key {name figure} {
+            if {![dict exists $block $key]} {
+                fail "$path: a row without $key"
+            }
+        }
+        set bounds [dict filter $block key min max]
+        if {![dict size $bounds]} {
+            fail "$path: [dict get $block name] has neither min nor max"
+        }
+        dict for {bound value} $bounds {
+            if {![is_number $value]} {
+                fail "$path: the $bound of [dict get $block name] is not a number"
+            }
+        }
+        lappend rows [dict merge [dict create unit "" min "" max ""] $block]
+    }
+    return $rows
+}
+
+# every sample past a bound of a row on its figure: seed, corner, figure, value, limit, row
+proc sample_misses {sets rows} {
+    set found {}
+    dict for {key samples} $sets {
+        lassign $key bench figure corner
+        foreach row $rows {
+            if {[dict get $row figure] ne "$bench.$figure"} {
+                continue
+            }
+            set unit [dict get $row unit]
+            dict for {seed value} $samples {
+                if {[dict get $row min] ne "" && $value < [dict get $row min]} {
+                    lappend found [list $seed $corner $figure $value [string trim "at least [dict get $row min] $unit"] [dict get $row name]]
+                }
+                if {[dict get $row max] ne "" && $value > [dict get $row max]} {
+                    lappend found [list $seed $corner $figure $value [string trim "at most [dict get $row max] $unit"] [dict get $row name]]
+                }
+            }
+        }
+    }
+    return $found
+}
+
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set f [open $path w]
@@ -144,19 +198,52 @@ proc write_file {path text} {
     close $f
 }
 
-proc collect {dir csv command} {
+# A sample that misses a row is written like any other, and the study fails only after the CSV
+# and the table are written.
+proc collect {dir csv rst limits command} {
     global plan generated header root
     set commit [recorded_commit $dir]
+    set checked [sample_rows $limits]
     set runs {}
     set rows {}
+    set missed {}
+    set misses {}
     foreach {bench corner -} $plan {
         lassign [asked $dir $bench $corner] line count
         lappend runs $line
-        lappend rows {*}[collect_set $dir $bench $corner $count]
+        set log [file join $dir ${bench}_$corner.log]
+        set reported [judge_sim $log [read_status [file join $dir ${bench}_$corner.status]]]
+        lappend missed {*}$reported
+        set found [collect_set $dir $bench $corner $count]
+        lappend rows {*}$found
+
+        # signoff sim and the samples must agree on each row that judges every sample
+        set sets {}
+        foreach row $found {
+            lassign $row - figure - seed value
+            dict set sets [list $bench $figure $corner] $seed $value
+        }
+        set own [sample_misses $sets $checked]
+        lappend misses {*}$own
+        set judged [lmap row $checked {
+            expr {[string first $bench. [dict get $row figure]] == 0 ? [dict get $row name] : [continue]}
+        }]
+        set by_signoff [lsort -unique [lmap line $reported {
+            regsub {^row (\w+),.*$} $line {\1} name
+            expr {$name in $judged ? $name : [continue]}
+        }]]
+        set by_samples [lsort -unique [lmap miss $own {lindex $miss 5}]]
+        if {$by_signoff ne $by_samples} {
+            fail "$log: signoff sim reports [expr {[llength $by_signoff] ? [series $by_signoff] : "no row"}] missed,\
+                the samples miss [expr {[llength $by_samples] ? [series $by_samples] : "no row"}]"
+        }
     }
     set text "$generated\n# command: $command\n# commit: $commit\n"
     foreach line $runs {
         append text "# run: $line\n"
+    }
+    foreach line $missed {
+        append text "# missed: $line\n"
     }
     append text [join $header ,]\n
     foreach row $rows {
@@ -164,10 +251,25 @@ proc collect {dir csv command} {
     }
     write_file $csv $text
     puts "$::tool: [llength $rows] samples from $dir in $csv"
+
+    if {[catch {exec [info nameofexecutable] [file join $root doc monte_carlo_table.tcl] $csv $rst $limits 2>@1} message]} {
+        fail "the table of $csv was not written: $message"
+    }
+    puts "$::tool: table in $rst"
+    if {[llength $misses] || [llength $missed]} {
+        foreach miss $misses {
+            lassign $miss seed corner figure value limit row
+            puts "$::tool: seed $seed at $corner: $figure = $value, $row is $limit"
+        }
+        foreach line $missed {
+            puts "$::tool: signoff sim: $line"
+        }
+        fail "samples past a row: [llength $misses], rows that signoff sim reports missed: [llength $missed]; see $rst"
+    }
 }
 
-proc simulate {dir csv command} {
-    global plan config root
+proc simulate {dir csv rst command} {
+    global plan config root limits
     if {[string first $root/build/ $dir] != 0} {
         fail "$dir is emptied before the runs, so it must lie below [file join $root build]"
     }
@@ -181,15 +283,20 @@ proc simulate {dir csv command} {
         write_file $out.cmd $line\n
         puts $line
         set start [clock seconds]
-        if {[catch {exec signoff sim $config $bench --samples $count --corner $corner -j 2 --out $out >& $out.log} message]} {
-            if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
-                fail "signoff sim exited with status [lindex $::errorCode 2]; see [relative $out.log]"
+        set status 0
+        if {[catch {exec signoff sim $config $bench --samples $count --corner $corner -j 2 --out $out >& $out.log} message options]} {
+            if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+                fail "signoff sim did not run: $message"
             }
-            fail "signoff sim did not run: $message"
+            set status [lindex [dict get $options -errorcode] 2]
         }
-        puts "  $count samples in [expr {[clock seconds] - $start}] s"
+        save_status $out.status $status
+
+        # a crash stops the study here; a missed row is judged with the samples
+        judge_sim $out.log $status
+        puts "  $count samples in [expr {[clock seconds] - $start}] s, exit $status"
     }
-    collect $dir $csv $command
+    collect $dir $csv $rst [file join $root $limits] $command
 }
 
 # a study CSV: metadata, then each set's seeds and values in file order
@@ -213,6 +320,11 @@ proc read_samples {path} {
     }
     if {![llength $runs]} {
         fail "$path:[expr {$number + 1}]: expected \"# run: signoff sim ...\""
+    }
+    set missed {}
+    while {[regexp {^# missed: (row \w+, missed: \S.*)$} [lindex $lines $number] -> line]} {
+        lappend missed $line
+        incr number
     }
     if {[catch {csv_fields [lindex $lines $number]} fields] || $fields ne $header} {
         fail "$path:[expr {$number + 1}]: expected the header [join $header ,]"
@@ -250,7 +362,7 @@ proc read_samples {path} {
     if {![dict size $sets]} {
         fail "$path: no samples"
     }
-    return [dict create command $command commit $commit runs $runs sets $sets]
+    return [dict create command $command commit $commit runs $runs missed $missed sets $sets]
 }
 
 proc compare {first second} {
@@ -291,26 +403,30 @@ proc compare {first second} {
 
 if {[info script] eq $argv0} {
     set tool monte_carlo
-    set usage "usage: monte_carlo.tcl run DIR CSV | collect DIR CSV | compare CSV CSV"
-    if {[llength $argv] != 3} {
+    set usage "usage: monte_carlo.tcl run DIR CSV RST | collect DIR CSV RST ?LIMITS? | compare CSV CSV"
+    lassign $argv action first second third fourth
+    set counts {run 4 collect {4 5} compare 3}
+    if {![dict exists $counts $action] || [llength $argv] ni [dict get $counts $action]} {
         fail $usage
     }
-    lassign $argv action first second
     switch -- $action {
         run {
             set dir [file normalize $first]
             set csv [file normalize $second]
+            set rst [file normalize $third]
             if {[relative $dir] eq "build/studies/monte_carlo" && [relative $csv] eq "doc/monte_carlo.csv"} {
                 set command "make monte-carlo"
             } else {
-                set command "tclsh scripts/monte_carlo.tcl run [relative $dir] [relative $csv]"
+                set command "tclsh scripts/monte_carlo.tcl run [relative $dir] [relative $csv] [relative $rst]"
             }
-            simulate $dir $csv $command
+            simulate $dir $csv $rst $command
         }
         collect {
             set dir [file normalize $first]
             set csv [file normalize $second]
-            collect $dir $csv "tclsh scripts/monte_carlo.tcl collect [relative $dir] [relative $csv]"
+            set rst [file normalize $third]
+            set path [expr {$fourth eq "" ? [file join $root $limits] : [file normalize $fourth]}]
+            collect $dir $csv $rst $path "tclsh scripts/monte_carlo.tcl collect [relative $dir] [relative $csv] [relative $rst]"
         }
         compare {
             compare $first $second

@@ -391,6 +391,29 @@ test run-signoff-silent {signoff sim exits zero and runs nothing} -body {
     fake_run run_silent {exit 0}
 } -match glob -result {1 {*input_range: */run_silent/icmr_1v62.log: signoff sim does not say that it ran the extracted netlists} 0}
 
+# a stand-in signoff that replays a made-up study, with the icmr group's output and exit changed
+proc replay {name extra status} {
+    global work
+    set template [fake_study ${name}_template]
+    set path [file join $template icmr_1v62.log]
+    spit $path [string map [list "Not a sign-off." "${extra}Not a sign-off."] [slurp $path]]
+    set script "out=\nprevious=\nfor word in \"\$@\"; do \[ \"\$previous\" = --out \] && out=\$word; previous=\$word; done\n"
+    append script "group=\$(basename \"\$out\")\ncp -r $template/\$group \"\$out\"\ncat $template/\$group.log\n"
+    append script "\[ \"\$group\" = icmr_1v62 \] && exit $status\nexit 0"
+    fake_run $name $script
+}
+
+test run-missed-row {exit 1 with a row reported missed is taken, and the study is written} -body {
+    lassign [replay run_missed "row input_low, missed: 0.81 V (at most 0.8) at ss_cold vdd=1.62\n" 1] failed message written
+    list $failed [string match "*\n  row input_low, missed: 0.81 V (at most 0.8) at ss_cold vdd=1.62\n*" $message] $written
+} -result {0 1 1}
+test run-exit-without-miss {exit 1 with every row met is refused} -body {
+    replay run_exit_met "row input_low, met: 0.79 V (at most 0.8) at ss_cold vdd=1.62\n" 1
+} -match glob -result {1 {*input_range: */run_exit_met/icmr_1v62.log: signoff sim icmr at vdd=1.62 failed*} 0}
+test run-exit-two {exit 2 with a row reported missed is refused} -body {
+    replay run_exit_two "row input_low, missed: 0.81 V (at most 0.8) at ss_cold vdd=1.62\n" 2
+} -match glob -result {1 {*input_range: */run_exit_two/icmr_1v62.log: signoff sim exited 2} 0}
+
 # the table from made-up CSV: corner c of the range runs from 0.7c to 0.9cc V, and run r of the
 # linear range gives r.5 mV at a gain of 40.r dB
 set range_corners {ss_cold ff_hot sf fs}
