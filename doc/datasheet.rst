@@ -155,7 +155,11 @@ Monte Carlo
 --samples``: 500 at tt and 200 at each of ss_cold, ff_hot, sf and fs for the offset, and 200
 at tt for the top gain and the unity-gain frequency. Each sample's seed is that of its own
 deck, so a rerun draws the same samples. scripts/monte_carlo.tcl writes every sample to
-doc/monte_carlo.csv, and doc/monte_carlo_table.tcl writes the tables below from it.
+doc/monte_carlo.csv, and doc/monte_carlo_table.tcl writes the tables below from it. A sample
+that misses a row which every sample must hold is written like the others and named under
+Misses with its seed, corner, figure, value and limit, as is every row that ``signoff sim``
+reports missed, and the study then exits non-zero. A sample whose run printed no figure, or a
+run that crashed, stops the study with its log named.
 
 .. include:: monte_carlo.rst
 

@@ -64,9 +64,12 @@ First review
      - The row-based entry ``half_width_pair`` halves the device table, so the schematic and
        the layout shrink together. In ``signoff run signoff/filpair.toml`` it is not caught on
        the extracted cell, as expected, because the worst noise rose from 20.2 to
-       27.1 nV/rtHz (ss_hot) against the limit of 40. It is listed in signoff/pending with
-       these figures. The layout-only entry ``half_width_layout`` is caught by the lvs check of
-       gain_cell (M1 and M2 at 16 um in the layout against 32 um in the schematic).
+       27.1 nV/rtHz (ss_hot) against the limit of 40. Three attempts on the patched extracted
+       cell, made by ``make half-width`` at commit 3f85b0f (doc/half_width.csv and
+       doc/half_width.rst), found no binding row past its limit, so the entry stays in
+       signoff/pending as out of reach with its best figure (table below). The layout-only
+       entry ``half_width_layout`` is caught by the lvs check of gain_cell (M1 and M2 at 16 um
+       in the layout against 32 um in the schematic).
    * - R4
      - The sf corner fails the top gain at low supply with the first sizing (20.9 dB at
        -40 C and 1.62 V), because both the pair's headroom terms fall at once.
@@ -128,6 +131,47 @@ First review
        sigma (1.23566 mV at tt). Magic's extraction can still move the unity-gain frequency of a
        sample by a few parts in 100,000 from one run to the next, which the comparison allows
        at 1e-3 of the sigma.
+
+Attempts on the half-width pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt ran on a copy of the project at commit 3f85b0f patched with
+tests/faults/half_width_pair.patch and built as the fault entry builds it. The figures are in
+doc/half_width.csv, and doc/half_width.rst gives the worst figure of every binding row in each
+attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - attempt
+     - run
+     - closest approach to a limit
+   * - The fault entry as it is: noise at the top code at the seven corners
+     - ``signoff sim signoff/filpair.toml noise`` on the patched extracted cell
+     - noise_top 27.14 nV/rtHz at ss_hot against at most 40 (margin 32.1 percent)
+   * - Every crossing of the crossings study (five processes, ss and ff against both RC
+       corners, -40, 27 and 125 C, 1.62, 1.8 and 1.98 V), every binding row
+     - ``tclsh scripts/crossings.tcl run`` in the patched copy
+     - gain_top 31.92 dB at sf, -40 C, 1.62 V against at least 30 (margin 6.4 percent), which
+       is also the crossing of gain_top_least. ugb_top_least reads 56.72 MHz at ss, 125 C,
+       1.62 V against at least 20.
+   * - Offset sigma by Monte Carlo at tt
+     - ``signoff sim signoff/studies.toml offset --samples 200 --corner tt``
+     - 1.710 mV against at most 3 (margin 43.0 percent)
+
+The analysis gives the same answer. The patch leaves the tail current alone, so the output
+conductances of the pair and the load stay put to first order, and at a fixed current gm1
+falls at most by the square root of two (3.0 dB) when the width is halved, which is the
+square-law case, and by less in moderate inversion. The top gain, the unity-gain frequency and
+the pair's share of the noise and the offset therefore move by at most that factor. Against
+the drawn cell's least figures (doc/crossings.rst and doc/monte_carlo.rst) this bounds the
+top gain at 31.1 dB or more (34.09 dB less 3.0 dB), the unity-gain frequency at 52.6 MHz or
+more, the noise at 28.6 nV/rtHz or less and the offset sigma at 1.75 mV or less, all inside
+their limits. The attempts moved them by less than the bound: the top gain at its least
+crossing fell from 34.09 to 31.92 dB (2.2 dB), the unity-gain frequency from 74.44 to
+56.72 MHz, the noise from 20.22 to 27.19 nV/rtHz and the tt offset sigma from 1.236 to
+1.710 mV. The design is not weakened to catch the fault.
 
 Second review
 -------------
@@ -251,3 +295,64 @@ Drawing the gain cell and signing it off after extraction turned up the cases be
      - The cell is placed once without painting, and a failure there names the table before
        the first shape.
      - tests/gain_cell.test, the place cases
+
+Review of the views and studies
+-------------------------------
+
+The gain cell's views, crossings, long Monte Carlo and datasheet were read again before the
+second release reuses their scripts. The defects below were found, and each is now a test that
+fails on the defect or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - repair
+     - covering test or run
+   * - V1
+     - The Monte Carlo study stopped when ``signoff sim`` exited non-zero, so a study in which a
+       sampled row missed its limit ended without a CSV or a table. The amplifier's study will
+       hold an offset row judged at 1 mV, where a miss is possible.
+     - medium
+     - Every set's exit status is kept beside its log. A set that exits 1 with a row reported
+       missed is collected like any other, each sample past a row that every sample must hold
+       is named in doc/monte_carlo.rst with its seed, corner, figure, value and limit, every
+       row that ``signoff sim`` reports missed is listed, and the study exits non-zero after
+       writing both files. ``signoff sim`` and the samples must agree on which of those rows
+       missed. A sample without its figure, a garbled figure or a crashed run still stops the
+       study with its log named.
+     - tests/monte_carlo.test, the miss cases: a sample one unit in its last digit past a max
+       and under a min (written, named, exit 1), the same samples one unit inside (exit 0), two
+       misses counted, a row missed without mismatch, disagreement either way, exit 1 with
+       every row met, exit 2, a failed run and an unread line
+   * - V2
+     - The input-range study stopped at any non-zero exit of ``signoff sim``, while the crossings
+       study took exit 1 when a row reported a miss.
+     - low
+     - The three studies read ``signoff sim``'s output with one reader (scripts/sim_log.tcl),
+       which takes exit 1 only with a missed row.
+     - tests/input_range.test, run-missed-row, run-exit-without-miss and run-exit-two
+   * - V3
+     - The pending row of the half-width pair rested on the fault entry alone. The
+       specification lets a row stand at a release only when analysis and three recorded
+       attempts show it out of reach.
+     - medium
+     - ``make half-width`` runs the fault entry's row, every crossing and 200 offset samples on
+       a patched copy, writes doc/half_width.csv with the commit it ran at, and
+       doc/half_width.rst from it. The attempts are tabled above, under R3.
+     - ``make half-width`` at commit 3f85b0f. No attempt catches the fault, and the nearest
+       approach is gain_top at 31.92 dB against 30 at sf, -40 C, 1.62 V. tests/half_width.test
+       holds the script's reading of the run folders and of its CSV, and its tables. Its cases
+       found two defects, now repaired: a record's unit was not compared with its row's, and a
+       run folder naming build itself passed the guard and was emptied.
+   * - V4
+     - The TOML reader of the table scripts passed over lines it could not read outside the
+       section asked for, so a garbled line in another section of signoff/filpair.toml went
+       unnoticed.
+     - low
+     - Every line of the file is read or refused with the file and line, and an array over
+       several lines (the cells of [library]) is read whole.
+     - tests/tables.test, the refuse cases in a section not asked for and the committed files

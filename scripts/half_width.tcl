@@ -74,7 +74,7 @@ proc corner_points {path} {
 proc run {dir csv} {
     global root fault project_file
     set dir [file normalize $dir]
-    if {[string first $root/build/ $dir/] != 0} {
+    if {[string first $root/build/ $dir] != 0} {
         fail "$dir is emptied before the runs, so it must lie below [file join $root build]"
     }
     set entry [fault_entry [file join $root $project_file] $fault]
@@ -214,7 +214,7 @@ proc read_attempts {path rows} {
         if {[catch {csv_fields $line} fields] || [llength $fields] != [llength $header]} {
             fail "$path:$number: expected [llength $header] fields, got \"$line\""
         }
-        lassign $fields attempt process rc temp vdd count row value
+        lassign $fields attempt process rc temp vdd count row value unit
         if {![dict exists $runs $attempt]} {
             fail "$path:$number: no attempt $attempt"
         }
@@ -232,6 +232,9 @@ proc read_attempts {path rows} {
         }
         if {![is_number $value]} {
             fail "$path:$number: $row is not a number: \"$value\""
+        }
+        if {$unit ne [dict get $rows $row unit]} {
+            fail "$path:$number: $row is given in $unit, its limit in [dict get $rows $row unit]"
         }
         set key [list $attempt $process $rc $temp $vdd $row]
         if {[dict exists $records $key]} {

@@ -51,16 +51,18 @@ build/bench/NAME/run.log.
 
 ## Studies outside CI
 
-Four studies of the extracted cell run outside CI, each through `signoff sim` with
+Five studies of the extracted cell run outside CI, each through `signoff sim` with
 signoff/studies.toml, which adds the crossing corners and the study benches to the sign-off's
 cell and benches. Each writes its figures to a committed CSV under doc/ with the commit it ran
 at, and a script writes the document's tables from that CSV. `make test` writes the tables again
-from the committed CSVs and fails when they differ.
+from the committed CSVs and fails when they differ. A study whose `signoff sim` exits 1 because
+a row missed still writes its CSV and tables; any other failed run stops it with its log named.
 
     make crossings            # op, ac and noise at every process, temperature and supply crossing (doc/crossings.rst)
     make monte-carlo          # 500 mismatch samples at tt and 200 at each extreme corner (doc/monte_carlo.rst)
     make monte-carlo-repeat   # the same samples again into build/, held to the committed ones
     make input-range          # common-mode range at 1.62 V and the 1 dB compression input (doc/input_range.rst)
+    make half-width           # the input pair at half width on a patched copy: its fault row, every crossing, 200 offset samples (doc/half_width.rst)
     make plots                # the datasheet's figures, with matplotlib from PyPI in build/plot-venv
 
 ## Code register
