@@ -356,3 +356,19 @@ fails on the defect or a recorded run.
      - Every line of the file is read or refused with the file and line, and an array over
        several lines (the cells of [library]) is read whole.
      - tests/tables.test, the refuse cases in a section not asked for and the committed files
+   * - V5
+     - The sizing code's corner reader had the same defect as V4: outside a [[corner]] table it
+       passed over every line, so a garbled row of the limits file did not stop the sizing.
+     - low
+     - Every line is read as a header or a key and value wherever it stands, and one that cannot
+       be read fails with the file and line.
+     - tests/sizing.test, corners-garbled-elsewhere, corners-garbled-value-elsewhere and
+       corners-all-limits (the three limits files of the project, seven corners each)
+   * - V6
+     - Four studies each ran ``signoff sim`` and kept its exit status with a copy of the same
+       code, and the half-width study's reader did not compare a record's unit with its row's.
+     - low
+     - One procedure in scripts/sim_log.tcl runs a command into its log and keeps its status;
+       a unit other than the row's is refused with the line.
+     - tests/sim_log.test (exit 0, 1 and 3 kept, a command that cannot start and a killed one
+       fail); tests/half_width.test, refuse-unit

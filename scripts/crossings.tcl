@@ -78,15 +78,7 @@ proc simulate {dir plan} {
     lappend command -j $cores --out [file join $dir $name]
     puts [join $command]
     set start [clock seconds]
-    set status 0
-    if {[catch {exec {*}$command > [file join $dir $name.log] 2>@1} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            fail "signoff sim did not finish: $message"
-        }
-        set status [lindex $code 2]
-    }
-    save_status [file join $dir $name.status] $status
+    set status [run_logged $command [file join $dir $name.log] [file join $dir $name.status]]
     puts "$name: exit $status after [expr {[clock seconds] - $start}] s"
 }
 

@@ -100,15 +100,7 @@ proc run {dir csv} {
     foreach {name command} [attempts $dir] {
         puts [join [lmap word $command {relative $word}]]
         set start [clock seconds]
-        set status 0
-        if {[catch {exec {*}$command > [file join $dir $name.log] 2>@1} message options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                fail "$name did not finish: $message"
-            }
-            set status [lindex $code 2]
-        }
-        save_status [file join $dir $name.status] $status
+        set status [run_logged $command [file join $dir $name.log] [file join $dir $name.status]]
         puts "$name: exit $status after [expr {[clock seconds] - $start}] s"
     }
     cd $root

@@ -42,14 +42,7 @@ proc run {dir csv} {
             --out [file join $dir $group]]
         puts [join $command]
         set start [clock seconds]
-        set status 0
-        if {[catch {exec {*}$command >& $log} message options]} {
-            if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-                fail "signoff sim did not run: $message"
-            }
-            set status [lindex [dict get $options -errorcode] 2]
-        }
-        save_status [file join $dir $group.status] $status
+        set status [run_logged $command $log [file join $dir $group.status]]
 
         # exit 1 is taken for a missed row alone, as in the crossings study
         if {$status != 0 && ![regexp -line {^row \w+, missed: } [slurp $log]]} {

@@ -283,14 +283,8 @@ proc simulate {dir csv rst command} {
         write_file $out.cmd $line\n
         puts $line
         set start [clock seconds]
-        set status 0
-        if {[catch {exec signoff sim $config $bench --samples $count --corner $corner -j 2 --out $out >& $out.log} message options]} {
-            if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-                fail "signoff sim did not run: $message"
-            }
-            set status [lindex [dict get $options -errorcode] 2]
-        }
-        save_status $out.status $status
+        set status [run_logged [list signoff sim $config $bench --samples $count --corner $corner -j 2 --out $out] \
+            $out.log $out.status]
 
         # a crash stops the study here; a missed row is judged with the samples
         judge_sim $out.log $status

@@ -7,6 +7,21 @@ proc save_status {path status} {
     close $channel
 }
 
+# Runs a command with its output in LOG, keeps its exit status beside the log in STATUS and
+# returns it. A command that could not be started, or was killed, fails.
+proc run_logged {command log status} {
+    set code 0
+    if {[catch {exec {*}$command > $log 2>@1} message options]} {
+        set error [dict get $options -errorcode]
+        if {[lindex $error 0] ne "CHILDSTATUS"} {
+            fail "[join [lrange $command 0 1]] did not run: $message"
+        }
+        set code [lindex $error 2]
+    }
+    save_status $status $code
+    return $code
+}
+
 proc read_status {path} {
     if {![file exists $path]} {
         fail "no $path"

@@ -70,13 +70,14 @@ proc sizing::read_corners {path} {
             set corner [dict create line $number]
             continue
         }
-        if {!$inside} {
-            continue
-        }
+        # every line is read, inside a corner or not, so a garbled line anywhere is refused
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key value]} {
             error "$path:$number: cannot read \"$line\""
         }
-        dict set corner $key [toml_value $path:$number $value]
+        set value [toml_value $path:$number $value]
+        if {$inside} {
+            dict set corner $key $value
+        }
     }
     if {$inside} {
         lappend corners [check_corner "$path:[dict get $corner line]" $corner]

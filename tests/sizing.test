@@ -267,6 +267,17 @@ test corners-one {one corner and a table after it} -body {
     set corner [lindex [corners "$good\n\[\[spec\]\]\nname = \"gain\"\n"] 0]
     list [dict get $corner name] [dict get $corner params cload]
 } -result {tt 1e-12}
+test corners-garbled-elsewhere {a garbled line in a table that is not a corner names its line} -body {
+    failure {corners "$good\n\[\[spec\]\]\nname = \"gain\"\nmin 30\n"}
+} -match glob -result {1 {*corners.toml:10: cannot read "min 30"}}
+test corners-garbled-value-elsewhere {a value that cannot be read outside a corner names its line} -body {
+    failure {corners "kit = sky130\n$good"}
+} -match glob -result {1 {*corners.toml:1: cannot read the value "sky130"}}
+test corners-all-limits {every limits file of the project reads, with its seven corners} -body {
+    lmap path [lsort [glob -directory [file join $root signoff] *.limits.toml]] {
+        llength [sizing::read_corners $path]
+    }
+} -result {7 7 7}
 test corners-empty {an empty file} -body {
     failure {corners ""}
 } -match glob -result {1 {*no \[\[corner\]\] tables}}
