@@ -16,7 +16,10 @@ LIB   := $(wildcard lib/filpair/*.tcl)
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
 # committed files that a generator writes, and the run folders it writes them from
+# the cascoded variant's copies of the gain cell's benches
+CASCODE_BENCHES := $(addprefix benches/gain_cell_cascode/,op.sp ac.sp noise.sp offset.sp cmrr.sp servo.inc)
 GENERATED := sizing/device_table.txt cells/gain_cell.spice $(CELLS:%=cells/%.spice) $(TABLE_CELLS:%=cells/%.spice) \
+	sizing/cascode_device_table.txt cells/gain_cell_cascode.spice $(CASCODE_BENCHES) \
 	tests/cases/code_register.vec models/gain_cell.va models/gain_cell.spice \
 	doc/crossings.rst doc/monte_carlo.rst doc/input_range.rst doc/half_width.rst
 FRESH     := build/generated
@@ -27,8 +30,8 @@ SCHEMATIC_BENCHES := op ac noise offset cmrr
 STUDIES := signoff/studies.toml
 PLOT_VENV := build/plot-venv
 
-.PHONY: all layouts schematics table-schematics gain-cell-score sizing test unit check-layout check-generated check-datasheet check-register \
-	check-symbol check-model datasheet schematic-results layout-picture signoff pending clean lef model \
+.PHONY: all layouts schematics table-schematics gain-cell-score sizing cell-benches test unit check-layout check-generated check-datasheet check-register \
+	check-symbol check-model cascode-tables check-cascode-tables datasheet schematic-results layout-picture signoff pending clean lef model \
 	model-figures crossings monte-carlo monte-carlo-repeat input-range half-width plots $(BENCHES:%=bench-%)
 
 all: sizing schematics layouts build/lef/gain_cell.lef build/models/gain_cell.osdi
@@ -90,12 +93,17 @@ build/models/gain_cell.osdi: models/gain_cell.va
 
 sizing:
 	$(TCLSH) sizing/sizing.tcl
+	$(MAKE) cell-benches
+
+cell-benches:
+	$(TCLSH) benches/cell_benches.tcl gain_cell_cascode sizing/cascode_device_table.txt
 
 # every generator writes into a fresh folder, and each committed copy must match its output
 check-generated:
 	rm -rf $(FRESH)
 	@mkdir -p $(FRESH)/cells $(FRESH)/doc
 	$(TCLSH) sizing/sizing.tcl $(FRESH) > /dev/null
+	$(TCLSH) benches/cell_benches.tcl gain_cell_cascode $(FRESH)/sizing/cascode_device_table.txt $(FRESH)/benches/gain_cell_cascode
 	$(TCLSH) cells/schematics.tcl $(FRESH)/cells
 	@for cell in $(TABLE_CELLS); do \
 		$(TCLSH) cells/gain_cell_schematic.tcl tests/cases/gain_cell_table_$${cell#gain_cell_}.txt $(FRESH)/cells/$$cell.spice $$cell || exit 1; \
@@ -131,6 +139,17 @@ check-datasheet: schematic-results
 	$(TCLSH) models/gain_cell_model.tcl figures $(SIGNOFF_RUN) $(FRESH)/models/gain_cell_extracted.txt
 	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/summary_table.rst doc/datasheet_tables.rst \
 		doc/cosim_tables.rst models/gain_cell_extracted.txt
+
+# the cascoded variant's tables, from its sign-off run on the schematic
+CASCODE_RUN := build/signoff/filpair_cascode
+
+cascode-tables:
+	$(TCLSH) doc/cascode_tables.tcl $(CASCODE_RUN) doc/cascode_tables.rst
+
+check-cascode-tables:
+	@mkdir -p $(FRESH)/doc
+	$(TCLSH) doc/cascode_tables.tcl $(CASCODE_RUN) $(FRESH)/doc/cascode_tables.rst
+	$(TCLSH) scripts/check_generated.tcl $(FRESH) doc/cascode_tables.rst
 
 # one bench at tt outside signoff, on the committed schematic or the register model
 $(BENCHES:%=bench-%): bench-%:
@@ -206,6 +225,8 @@ signoff: layouts build/lef/gain_cell.lef
 test: check-generated unit check-register check-symbol check-model layouts check-layout build/lef/gain_cell.lef
 	signoff run signoff/filpair.toml
 	$(MAKE) check-datasheet
+	signoff run signoff/filpair_cascode.toml
+	$(MAKE) check-cascode-tables
 
 pending:
 	@cat signoff/pending

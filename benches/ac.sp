@@ -24,9 +24,23 @@ foreach b2 0 1
       let gain = vdb(out)[0]
       echo "gain_db_code$&code = $&gain"
       if code = 7
-        meas ac ugb_hz when vdb(out)=0
-        let ugb_mhz = ugb_hz / 1e6
-        echo "ugb_top_mhz = $&ugb_mhz"
+        * a failed meas leaves ugb_hz as it was, and an if on a missing peak takes its else
+        * branch, so ugb_hz starts at 0 and a 0 after the meas voids the run
+        let peak = vecmax(vdb(out))
+        let ugb_hz = 0
+        if peak >= 0
+          meas ac ugb_hz when vdb(out)=0
+        end
+        if peak < 0
+          echo "ugb_top_mhz = 0"
+        else
+          if ugb_hz <= 0
+            echo "error: $where no unity-gain crossing found, peak gain $&peak dB"
+            quit 1
+          end
+          let ugb_mhz = ugb_hz / 1e6
+          echo "ugb_top_mhz = $&ugb_mhz"
+        end
       end
       let code = code + 1
     end

@@ -26,16 +26,20 @@ proc code_gains {text codes} {
     return [lmap code [lsort -integer [dict keys $gains]] {dict get $gains $code}]
 }
 
-# top gain, range and smallest step, from gains in code order
+# top gain, range and steps, from gains in code order
 proc figures {gains} {
     set steps {}
     foreach low [lrange $gains 0 end-1] high [lrange $gains 1 end] {
         lappend steps [expr {$high - $low}]
     }
+
+    # the largest step leaves out the one into the top code, where the cascoded cell has no
+    # shunt left and its gain jumps
     return [dict create \
         gain_top_db [lindex $gains end] \
         gain_range_db [expr {[lindex $gains end] - [lindex $gains 0]}] \
-        gain_step_min_db [tcl::mathfunc::min {*}$steps]]
+        gain_step_min_db [tcl::mathfunc::min {*}$steps] \
+        gain_step_max_db [tcl::mathfunc::max {*}[lrange $steps 0 end-1]]]
 }
 
 if {[info script] eq $argv0} {

@@ -372,3 +372,60 @@ fails on the defect or a recorded run.
        a unit other than the row's is refused with the line.
      - tests/sim_log.test (exit 0, 1 and 3 kept, a command that cannot start and a killed one
        fail); tests/half_width.test, refuse-unit
+
+Second release
+--------------
+
+The plan of the second release (the cascoded variant and the amplifier) was read against its
+two limits files with schematic-level planning runs, and the five findings below were raised.
+Each names the test or run of this project that covers it, or says that none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - case
+     - severity
+     - change to the plan
+     - covering test or run
+   * - S1
+     - The amplifier's falling slew misses 10 V/us with M7 at about 200 uA.
+     - high
+     - M7 carries about 300 uA or more, and the step bench uses two 100 kOhm resistors.
+     - Not covered yet. The amplifier and its step bench are not built, and the slew_rate row
+       stands in signoff/pending under deliverable:driver.
+   * - S2
+     - The amplifier's systematic offset is not near zero at every code, because the gain
+       cell's output sits 10 to 14 mV below x.
+     - medium
+     - Offset rows judged at the top code, the offset without mismatch printed for every code,
+       and M7's current set from a replica of the tail's half current.
+     - Not covered yet (deliverable:driver).
+   * - S3
+     - An opened tail on the variant voids the ac run instead of failing a row, because the
+       unity-gain measure finds no crossing.
+     - high
+     - The ac bench prints ``ugb_top_mhz = 0`` when the gain is below 0 dB at every frequency,
+       and only then.
+     - The bench rule: tests/benches.test, ugb-below-unity and ugb-just-below (0 printed, run
+       kept), ugb-just-above (a crossing measured), ugb-sweep-short, ugb-measure-garbled and
+       the two ugb-peak-garbled cases (run void). The variant's tail faults need its layout
+       and stand in signoff/pending under deliverable:cascode_faults.
+   * - S4
+     - The planned cascode-bias and Miller-path faults leave a net floating and void the run.
+     - high
+     - The cascode fault ties the PMOS cascode gates to vdd, and the Miller fault cuts the wire
+       from the gain cell's output to the nulling device.
+     - Not covered yet. Both are drawn faults (deliverable:cascode_faults and
+       deliverable:driver).
+   * - S5
+     - A PMOS cascode gate at vdd less 1.45 V leaves the folded sources in triode at the cold
+       slow corners.
+     - medium
+     - The PMOS cascode gates are tied to vss, and MP1 and MP2 are sized from their current at
+       their own Vds.
+     - On the schematic: the saturation row of signoff/filpair_cascode.toml (least Vds less
+       Vdsat of every device meant to be saturated, at least 0 V) at the seven corners, and
+       the op bench at the 45 crossings (doc/cascode.rst, least 0.013 V, on MT). After
+       extraction: not covered yet (deliverable:cascode_layout).

@@ -200,3 +200,54 @@ against simulation (tt)             a lambda at the operating point or at 0.9 V 
                                     10 % from gds/Id of the same operating point, or the
                                     op-method gain is more than 10 % from gm / (gds2 + gds4)
 =================================== ===========================================================
+
+Cascoded variant
+----------------
+
+The same run sizes the cascoded variant (doc/cascode.rst) after the gain cell and writes
+sizing/cascode_device_table.txt, from which cells/gain_cell_cascode_schematic.tcl generates
+cells/gain_cell_cascode.spice. The pair, the reference and the tail are copied from the gain
+cell's table. The cascodes, the mirror, the bias devices, the shunt units and the decoder devices
+are fixed in sizing/cascode_targets.tcl, and two choices are made by simulation.
+
+The count of MP1 and MP2 comes from their current at their own Vds. At the table corner (tt) a
+deck holds the pair and tail as in the cell with the inputs at 0.85 V, the PMOS diode MPB on its
+copy of the reference, and MC1 with its gate on vss carrying the target branch current of 15 uA
+into x at 0.75 V. The fold node that MC1 sets is copied to the drains of the pair and of source
+candidates of 1 to 12 fingers (4/1 um), and the count whose current less the pair's comes
+nearest 15 uA is taken. The report gives every candidate; 6 fingers leave 12.57 uA for the
+branch.
+
+The length of the NMOS cascode bias diode MNB (1 um wide) is chosen from 2, 2.5, 3, 3.5 and 4 um.
+For each length the whole cell is generated and run at the top code at the seven corners, and
+the length whose least Vds less Vdsat of MN1 and MN1C over the corners is greatest is taken. A
+longer MNB raises vbn, which helps MN1 and takes from MN1C. The report of the committed tree
+gives 0.118 V at 3.5 um, against 0.039 V at 2 um and 0.071 V at 4 um.
+
+The top gain is then predicted from each device's own operating point at the top code. Lambda is
+gds/Id of each device, and the gain is gm1 times the parallel output resistances of the two
+stacks, each the cascode's gm plus gmbs times its ro, times the resistance under it (ro of MP2 in
+parallel with ro of M2 above, ro of MN2 below). The prediction is printed beside the ac gain of
+the same netlist at the seven corners. ``make sizing`` on the committed tree gave:
+
+======== ====== ====== ========= ========== ========= ====== ======
+corner   gm1    gmC    Rup       Rdown      predicted ac     error
+         (uS)   (uS)   (MOhm)    (MOhm)     (dB)      (dB)   (dB)
+======== ====== ====== ========= ========== ========= ====== ======
+tt       695.6  111.7  22.67     40.49      80.10     80.03  +0.06
+ss_cold  768.7  129.8  23.97     44.35      81.56     81.48  +0.08
+ss_hot   587.1  97.0   16.31     21.04      74.64     74.61  +0.03
+ff_cold  799.7  127.5  25.33     43.14      82.12     82.04  +0.08
+ff_hot   605.6  96.8   17.18     20.02      74.96     74.93  +0.03
+sf       706.9  105.1  25.32     42.63      81.01     80.91  +0.10
+fs       679.2  119.7  18.96     36.26      78.54     78.52  +0.03
+======== ====== ====== ========= ========== ========= ====== ======
+
+The prediction is within 0.1 dB at every corner, because the ac gain is taken at 1 Hz with every
+shunt off and each device's gds is taken where it works. The NMOS stack has 1.2 to 1.9 times the
+resistance of the PMOS stack, so the PMOS cascode and the fold node set most of the gain.
+tests/cascode_sizing.test holds the formula to a hand calculation (MC2 at 120 uS with gmbs, 1 MOhm
+over 100 kOhm, MN2C at 180 uS, 500 kOhm over 500 kOhm, and 700 uS into 12 and 45 MOhm in
+parallel give 76.43 dB), to the same case with MC2's gds doubled (71.38 dB), and holds the two
+choices with unequal candidates in both orders and ties. The full run of ``make sizing`` took
+2 min 12 s with ``SIZING_JOBS=2`` while other simulations shared the two cores.

@@ -36,12 +36,30 @@ proc log_of {gains} {
     return $text
 }
 
-test figures-rising-steps {steps growing with the code: the smallest is the first} -body {
+test figures-rising-steps {steps growing with the code: the smallest is the first, the largest below the top code the last} -body {
     figures [code_gains [log_of {10 11 13 16 20 25 31 38}] 8]
-} -result {gain_top_db 38 gain_range_db 28 gain_step_min_db 1}
-test figures-falling-steps {steps shrinking with the code: the smallest is the last} -body {
+} -result {gain_top_db 38 gain_range_db 28 gain_step_min_db 1 gain_step_max_db 6}
+test figures-falling-steps {steps shrinking with the code: the smallest is the last, the largest the first} -body {
     figures [code_gains [log_of {10 17 23 28 32 35 37 38}] 8]
-} -result {gain_top_db 38 gain_range_db 28 gain_step_min_db 1}
+} -result {gain_top_db 38 gain_range_db 28 gain_step_min_db 1 gain_step_max_db 7}
+test figures-top-step-left-out {the step into code 7 is the largest and is left out of the largest step} -body {
+    dict get [figures [code_gains [log_of {10 11 13 14 16 17 18 30}] 8]] gain_step_max_db
+} -result 2
+test figures-top-step-smallest {the step into code 7 is the smallest and still counts for the smallest step} -body {
+    figures [code_gains [log_of {10 13 16 19 22 25 28 28.5}] 8]
+} -result {gain_top_db 28.5 gain_range_db 18.5 gain_step_min_db 0.5 gain_step_max_db 3}
+
+# largest step either side of a 4 dB limit, with a larger step into code 7
+proc step_max {gains} {
+    set step [dict get [figures [code_gains [log_of $gains] 8]] gain_step_max_db]
+    list [format %.4f $step] [expr {$step > 4}]
+}
+test figures-step-max-over {a largest step of 4.01 dB} -body {
+    step_max {20 21 22 26.01 27 28 29 36}
+} -result {4.0100 1}
+test figures-step-max-under {a largest step of 3.99 dB} -body {
+    step_max {20 21 22 25.99 27 28 29 36}
+} -result {3.9900 0}
 test figures-step-down {a code whose gain falls gives a negative smallest step} -body {
     dict get [figures [code_gains [log_of {10 12 14 13 18 22 27 40}] 8]] gain_step_min_db
 } -result -1
@@ -74,10 +92,10 @@ test figures-script-empty-file {the post script on an empty run.log} -body {
     spit [file join $work empty.log] ""
     list [catch {exec tclsh [file join $root benches gain_figures.tcl] [file join $work empty.log] 2>@1} message] $message
 } -match glob -result {1 *no gain at code 0*}
-test figures-script-prints {the post script prints the three figures} -body {
+test figures-script-prints {the post script prints the four figures} -body {
     spit [file join $work good.log] [log_of {10 11 13 16 20 25 31 38}]
     exec tclsh [file join $root benches gain_figures.tcl] [file join $work good.log]
-} -result "gain_top_db = 38.0000\ngain_range_db = 28.0000\ngain_step_min_db = 1.0000"
+} -result "gain_top_db = 38.0000\ngain_range_db = 28.0000\ngain_step_min_db = 1.0000\ngain_step_max_db = 6.0000"
 
 # altered copies of a bench and of the servo it includes
 proc bench_case {bench name edits} {
@@ -153,6 +171,64 @@ test balance-ac-code {the ac bench names the code whose balance failed} -body {
     bench_case ac ac_code $stuck
     regexp -line {^error: code 0: servo did not balance} [slurp [file join $work ac_code.log]]
 } -result 1
+
+# unity-gain frequency at the top code
+proc ugb_case {name edits} {
+    global work
+    set result [bench_case ac $name $edits]
+    set log [slurp [file join $work $name.log]]
+    if {![regexp -line {^ugb_top_mhz = (.*)$} $log -> ugb]} {
+        set ugb none
+    } elseif {[string is double -strict $ugb] && $ugb > 0} {
+        set ugb positive
+    }
+    lappend result $ugb
+}
+
+# a resistor from out to x lowers the gain and leaves the balance alone, because out sits at x
+proc shunt {resistance} {
+    list "cl out 0 {cload}" "cl out 0 {cload}\nrshunt out xdut.x $resistance"
+}
+set peak {"let peak = vecmax(vdb(out))" "let peak = vecmax(vdb(out))\necho \"peak_db = $&peak\""}
+
+proc peak_of {name} {
+    global work
+    if {![regexp -line {^peak_db = (\S+)$} [slurp [file join $work $name.log]] -> value]} {
+        return none
+    }
+    return $value
+}
+
+test ugb-nominal {the ac bench as it is prints a unity-gain frequency} -body {
+    ugb_case ugb_nominal {}
+} -result {0 1 {no error} positive}
+test ugb-below-unity {a 1 kohm shunt puts the top gain below 0 dB at every frequency: 0 MHz, with no failed measure} -body {
+    set result [ugb_case ugb_below [shunt 1k]]
+    lappend result [regexp -line {failed} [slurp [file join $work ugb_below.log]]]
+} -result {0 1 {no error} 0 0}
+test ugb-just-below {a 3 kohm shunt puts the peak gain less than 0.1 dB under 0 dB: 0 MHz} -body {
+    set result [ugb_case ugb_just_below [concat [shunt 3k] $peak]]
+    set value [peak_of ugb_just_below]
+    lappend result [expr {[string is double -strict $value] && $value < 0 && $value > -0.1}]
+} -result {0 1 {no error} 0 1}
+test ugb-just-above {a 3.045 kohm shunt puts the peak gain less than 0.1 dB over 0 dB: a crossing} -body {
+    set result [ugb_case ugb_just_above [concat [shunt 3.045k] $peak]]
+    set value [peak_of ugb_just_above]
+    lappend result [expr {[string is double -strict $value] && $value > 0 && $value < 0.1}]
+} -result {0 1 {no error} positive 1}
+test ugb-sweep-short {a sweep that stops at 10 kHz, above 0 dB throughout, voids the run} -body {
+    set result [ugb_case ugb_short {"ac dec 20 1 1e9" "ac dec 20 1 1e4"}]
+    lappend result [regexp -line {^error: code 7: no unity-gain crossing} [slurp [file join $work ugb_short.log]]]
+} -result {1 1 error none 1}
+test ugb-measure-garbled {a measure on a vector that is not there voids the run} -body {
+    ugb_case ugb_garbled {"when vdb(out)=0" "when vdb(outx)=0"}
+} -result {1 1 error none}
+test ugb-peak-garbled {a peak on a vector that is not there voids the run of a stage below unity} -body {
+    ugb_case ugb_peak_below [concat [shunt 1k] {"vecmax(vdb(out))" "vecmax(vdb(outx))"}]
+} -result {1 1 error none}
+test ugb-peak-garbled-above {a peak on a vector that is not there voids the run of a stage above unity} -body {
+    ugb_case ugb_peak_above {"vecmax(vdb(out))" "vecmax(vdb(outx))"}
+} -result {1 1 error none}
 
 # noise taken off 1 MHz
 test noise-on-grid {the noise point 0.5 Hz off 1 MHz is taken} -body {
