@@ -12,18 +12,7 @@ proc fail {message} {
     exit 1
 }
 
-# a table under the folder that holds the netlist's folder is named from there
-proc table_name {table out} {
-    global root
-    set table [file split [file normalize $table]]
-    foreach base [list [file dirname [file dirname [file normalize $out]]] $root] {
-        set base [file split $base]
-        if {[lrange $table 0 [llength $base]-1] eq $base} {
-            return [file join {*}[lrange $table [llength $base] end]]
-        }
-    }
-    return [file join {*}$table]
-}
+source [file join $root cells table_name.tcl]
 
 # name, model and whether its count is fingers in parallel or units in series
 set expected {

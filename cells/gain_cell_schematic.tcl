@@ -7,19 +7,7 @@ set cell [expr {[llength $argv] > 2 ? [lindex $argv 2] : "gain_cell"}]
 lappend auto_path [file join $root lib]
 package require filpair
 
-# A table under the folder that holds the netlist's folder is named from there, so a copy
-# generated into a fresh tree reads the same as the committed one.
-proc table_name {table out} {
-    global root
-    set table [file split [file normalize $table]]
-    foreach base [list [file dirname [file dirname [file normalize $out]]] $root] {
-        set base [file split $base]
-        if {[lrange $table 0 [llength $base]-1] eq $base} {
-            return [file join {*}[lrange $table [llength $base] end]]
-        }
-    }
-    return [file join {*}$table]
-}
+source [file join $root cells table_name.tcl]
 
 # one instance a finger, as the layout is extracted
 proc fingers {devices name d g s b {prefix ""}} {

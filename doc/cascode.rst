@@ -113,8 +113,9 @@ The shunt conductance at codes 6 down to 0 is then 2, 3, 4, 6, 8, 12 and 16 eigh
 The steps from code 0 to code 6 alternate between 20 log(4/3) = 2.50 dB and 20 log(3/2) =
 3.52 dB, which holds at every corner because only the ratio of unit counts enters. The gain
 falls slightly short of these steps near the top, where the output conductance of the cascodes
-is no longer negligible beside the shunt. The unit's own resistance changes about fivefold over
-the corners, so the gain at each code moves by several dB, but the steps do not.
+is no longer negligible beside the shunt. The unit's own resistance follows the process and the
+temperature, so the gain at each code moves over the corners (at code 0 from 24.48 dB at sf to
+29.32 dB at ss_cold, in the tables below), but the steps do not.
 
 Decoder
 ~~~~~~~
@@ -144,8 +145,10 @@ the operating point and prints them. Its check (benches/decoder_check.tcl) reads
 above 0.9 vdd and low below 0.1 vdd, counts every reading that differs from the expected code,
 and prints the count as ``wrong_lines``. The project row decoder_lines holds it at zero.
 tests/decoder.test holds the check to made-up logs (a line swapped, a line stuck, each
-threshold just passed, a missing, empty or garbled log) and to three ngspice runs of altered
-copies of the cell.
+threshold just passed, a missing, empty or garbled log) and to three ngspice runs at tt: the
+cell as generated (no wrong line), a copy with t3 and t4 exchanged at their gates (two wrong
+lines) and a copy with t5 tied to vdd (three wrong lines). tests/cascode_schematic.test also
+evaluates the generated gates as switches for all eight codes.
 
 Benches
 -------
