@@ -27,6 +27,11 @@ if {[catch {filpair::$procedure {*}$parameters} drawn]} {
 dict for {net pin} [dict get $drawn pins] {
     filpair::pin $net {*}$pin
 }
+if {[dict exists $drawn labels]} {
+    dict for {net shape} [dict get $drawn labels] {
+        filpair::net_label $net {*}$shape
+    }
+}
 if {[catch {filpair::write_gds $gds} message]} {
     puts stderr "build_cell: $message"
     exit 1

@@ -57,6 +57,27 @@ proc switch_bank {p} {
     return [list [concat $ports vdd vss] $devices]
 }
 
+proc cascode_pair {p} {
+    dict with p {}
+    if {$type eq "n"} {
+        set model sky130_fd_pr__nfet_01v8
+        set body vss
+    } else {
+        set model sky130_fd_pr__pfet_01v8
+        set body vdd
+    }
+    return [list [list sa da sb db g $body] \
+        [concat [fingers A $fingers da g sa $body $model $w $l] [fingers B $fingers db g sb $body $model $w $l]]]
+}
+
+proc cascode_mirror {p} {
+    dict with p {}
+    set model sky130_fd_pr__nfet_01v8
+    return [list {x out vbn vss} [concat \
+        [fingers MN1_ $fingers n1 x vss vss $model $w $l] [fingers MN2_ $fingers n2 x vss vss $model $w $l] \
+        [fingers MN1C_ $cfingers x vbn n1 vss $model $cw $cl] [fingers MN2C_ $cfingers out vbn n2 vss $model $cw $cl]]]
+}
+
 # Magic extracts the capacitor with its top plate first, w across and l up
 proc mim_cap {p} {
     dict with p {}

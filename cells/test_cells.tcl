@@ -21,4 +21,13 @@ set test_cells {
     tail_mirror_max          {tail_mirror {-w 10 -l 10 -ratio 32 -dummies 4 -ring_width 2 -ring_gap 2}}
     switch_bank_max          {switch_bank {-w 2 -l 10 -bits 4 -wn 10 -wp 10 -linv 2 -ring_width 2 -ring_gap 2}}
     mim_cap_max              {mim_cap {-w 100 -l 100}}
+    cascode_pair_n_w0p42_l0p15_f4 {cascode_pair {-type n -w 0.42 -l 0.15 -fingers 4 -dummies 1}}
+    cascode_pair_p_w0p42_l0p15_f4 {cascode_pair {-type p -w 0.42 -l 0.15 -fingers 4 -dummies 1}}
+    cascode_pair_p_w2_l1_f4  {cascode_pair {-type p -w 2 -l 1 -fingers 4 -dummies 1}}
+    cascode_pair_n_w1_l0p5_f8_d2 {cascode_pair {-type n -w 1 -l 0.5 -fingers 8 -dummies 2}}
+    cascode_pair_max         {cascode_pair {-type p -w 10 -l 10 -fingers 64 -dummies 4 -ring_width 2 -ring_gap 2}}
+    cascode_mirror_w0p42_l0p15_f4 {cascode_mirror {-w 0.42 -l 0.15 -fingers 4 -cw 0.42 -cl 0.15 -cfingers 4 -dummies 1}}
+    cascode_mirror_w1_l1_f4  {cascode_mirror {-w 1 -l 1 -fingers 4 -cw 1 -cl 1 -cfingers 4 -dummies 1}}
+    cascode_mirror_w2_l0p5_f32_c4_d2 {cascode_mirror {-w 2 -l 0.5 -fingers 32 -cw 1 -cl 0.5 -cfingers 4 -dummies 2}}
+    cascode_mirror_max       {cascode_mirror {-w 10 -l 10 -fingers 64 -cw 10 -cl 10 -cfingers 64 -dummies 4 -ring_width 2 -ring_gap 2}}
 }

@@ -33,25 +33,34 @@ Each option is held between the bounds below, and the error names the option and
 option       primitives                       least      largest
 ============ ================================ ========== ==========
 w            fet_row, cc_pair, mirror_load,   0.42 um    10 um
-             tail_mirror
+             tail_mirror, cascode_pair,
+             cascode_mirror
 w            switch_bank                      0.42 um    2 um
 l            fet_row, cc_pair, mirror_load,   0.15 um    10 um
-             tail_mirror, switch_bank
+             tail_mirror, switch_bank,
+             cascode_pair, cascode_mirror
+cw           cascode_mirror                   0.42 um    10 um
+cl           cascode_mirror                   0.15 um    10 um
 wn, wp       switch_bank                      0.42 um    10 um
 linv         switch_bank                      0.15 um    2 um
-fingers      cc_pair, mirror_load             4          64
+fingers      cc_pair, mirror_load,            4          64
+             cascode_pair, cascode_mirror
+cfingers     cascode_mirror                   4          64
 ratio        tail_mirror                      2          32
 dummies      cc_pair, mirror_load,            1          4
-             tail_mirror
+             tail_mirror, cascode_pair,
+             cascode_mirror
 bits         switch_bank                      1          4
 pattern      fet_row                          1 gate     100 gates
 w, l         mim_cap                          1 um       100 um
 width        guard_ring                       0.29 um    2 um
 ring_width   cc_pair, mirror_load,            0.29 um    2 um
              tail_mirror, switch_bank,
+             cascode_pair, cascode_mirror,
              gain_cell
 ring_gap     cc_pair, mirror_load,            0.3 um     2 um
              tail_mirror, switch_bank,
+             cascode_pair, cascode_mirror,
              gain_cell
 x, y         every primitive but guard_ring   -10000 um  10000 um
 box          guard_ring                       -10000 um  10000 um
@@ -324,6 +333,111 @@ bot          met3    bottom plate
 Returned keys: ``w`` and ``l`` as drawn, ``capm`` (the plate), ``bbox`` (the metal 3 plate's
 outer edge) and ``pins``.
 
+filpair::cascode_pair
+---------------------
+
+Two matched cascode devices, A and B, with one gate net ``g`` and a source and a drain of their
+own. They are drawn in one row of four diffusion islands in the order A B B A, so the centroids
+of A and B meet at the row's axis. Each island is a ``fet_row`` of half a device's fingers in
+one run, with dummies at both ends tied to that island's source. The row sits in a closed ring,
+a p+ ring on vss for ``n`` and an n+ ring on vdd in an n-well for ``p``. The cascoded gain cell
+draws its PMOS cascodes MC1 (A) and MC2 (B) with ``-type p -w 2 -l 1 -fingers 4``.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+type        required   ``n`` or ``p``
+w, l        required   finger width and length
+fingers     required   fingers of each device, a multiple of 4
+dummies     1          dummies at each end of each island
+x, y        0          position of the leftmost island (as for ``fet_row``)
+ring_width  0.34       ring width
+ring_gap    0.4        clearance between the drawn devices and the ring
+=========== ========== ==================================================================
+
+The islands stand 0.27 um apart in diffusion (difftap.3), a distance rounded up to an even
+number of grid steps so that the axis falls on the grid. Their gate buses are joined into one
+local-interconnect bus across the row. At each end it is taken through a via1 onto metal 2,
+which runs out over the ring to the ring's outer edge, so the gate can be tied outside the ring
+or the n-well.
+
+Every island's drain bus gets a via2 at the island's centre. B's drain buses meet a metal-3 bus
+over them, and A's drain buses rise on metal 2 to a second metal-3 bus one track higher. On the
+source side, B's source buses reach a metal-2 bus laid over them through via1, and A's drop on
+metal 1 to a second metal-2 bus below. A's two buses run from the left straps to the centre of
+the right A island, and B's are their mirror images, from the right straps to the centre of the
+left A island.
+The strap columns of sa and da on the left and sb and db on the right are mirror images about
+the axis, which the dict returns as ``axis`` (um). The outer strap of each side carries the
+source and the inner one the drain.
+
+============ ======= ================================================
+pin          layer   net
+============ ======= ================================================
+sa           met3    source of A, left outer strap
+da           met3    drain of A, left inner strap
+sb           met3    source of B, right outer strap
+db           met3    drain of B, right inner strap
+g            met2    both gates, from the left end of the gate bus to
+                     the ring's outer edge
+vss or vdd   met1    the ring (vss for ``n``, vdd for ``p``), body of
+                     every device
+============ ======= ================================================
+
+Besides ``pins``, ``bbox`` and ``axis``, the dict holds ``rows`` (the four island patterns),
+``ring`` and ``islands`` (the four rows as ``fet_row`` returns them, left to right). The right
+end of the gate bus has its own metal-2 exit to the ring's right edge, which is not a pin.
+
+filpair::cascode_mirror
+-----------------------
+
+The low-voltage cascode mirror of the cascoded gain cell: MN1 (A, drain n1) and MN2 (B, drain
+n2) in two rows in the order of ``cc_pair`` with one gate bus, and the cascodes MN1C and MN2C
+drawn over them by ``cascode_pair -type n`` with sa on n1, sb on n2, da on x, db on out and g on
+vbn. The gain cell uses ``-w 1 -l 1 -fingers 4 -cw 1 -cl 1 -cfingers 4``.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+w, l        required   finger width and length of MN1 and MN2
+fingers     required   fingers of each mirror device, a multiple of 4
+cw, cl      required   finger width and length of MN1C and MN2C
+cfingers    required   fingers of each cascode device, a multiple of 4
+dummies     1          dummies at each end of every row and island
+x, y        0          position of the mirror's upper row (as for ``cc_pair``)
+ring_width  0.34       width of both rings
+ring_gap    0.4        clearance between the devices and each ring
+=========== ========== ==================================================================
+
+The mirror rows have a p+ ring of their own, and the cascode pair keeps its ring. The pair is
+placed on the rows' axis, above a channel of two metal-3 tracks between the rings, and the two
+rings are joined by metal-1 ties at both ends of the channel. The rows' sources are carried on
+metal 1 to the right side of their ring. Their gate buses are joined on the left by a metal-1
+strap, which rises through via1 and via2 in the source channel to a metal-3 riser. The A drain
+buses are joined by a metal-3 strap outside it (n1), and the B drain buses by a metal-3 strap
+in the mirror-image place on the right (n2).
+
+In the channel, n1 is taken to the cascode's sa strap and the gate riser to the da strap (x).
+Each net has its own track. The sa connection takes the lower track unless the gate riser
+would then cross it, which happens when the rows are wider than the pair. n2 meets the sb strap
+on the same track as n1, as its mirror image.
+
+============ ======= ================================================
+pin          layer   net
+============ ======= ================================================
+x            met3    the cascode's da strap, MN1C's drain and the
+                     mirror's gate
+out          met3    the cascode's db strap, MN2C's drain
+vbn          met2    the cascode gates, at the pair ring's left edge
+vss          met1    the mirror's ring, tied to the cascode's ring,
+                     sources, dummies and the substrate
+============ ======= ================================================
+
+The inner nets are returned under ``labels`` as metal-3 shapes, n1 on the A drain strap and n2
+on the B drain strap, and ``cells/build_cell.tcl`` labels them so that LVS matches them by
+name. The dict also holds ``axis``, ``bbox`` (both rings), ``rows``, ``ring`` (the mirror's
+ring), ``row_upper``, ``row_lower`` and ``cascode`` (the dict of the cascode pair).
+
 filpair::gain_cell
 ------------------
 
@@ -381,6 +495,25 @@ switch_bank_w1_l1_b2       1      1      2 bits, wn 0.5,  140.4
 ========================== ====== ====== ================ ===============
 
 "2 d" means two dummies at each end of each row, and every other matched cell has one.
+
+The cascode cells give W/L in um, for ``cascode_mirror`` the mirror's and then the cascode's.
+``cascode_pair_p_w2_l1_f4`` and ``cascode_mirror_w1_l1_f4`` have the sizes of the cascoded gain
+cell, and ``cascode_mirror_w2_l0p5_f32_c4_d2`` has rows wider than its cascode pair, so its
+channel tracks are taken in the other order.
+
+================================ ============================ ===============
+cell                             size                         area (um2)
+================================ ============================ ===============
+cascode_pair_n_w0p42_l0p15_f4    n, 0.42/0.15, 4 fingers      53.6
+cascode_pair_p_w0p42_l0p15_f4    p, 0.42/0.15, 4 fingers      56.7
+cascode_pair_p_w2_l1_f4          p, 2/1, 4 fingers            158.1
+cascode_pair_n_w1_l0p5_f8_d2     n, 1/0.5, 8 fingers, 2 d     147.0
+cascode_mirror_w0p42_l0p15_f4    0.42/0.15 and 0.42/0.15,     126.3
+                                 4 and 4 fingers
+cascode_mirror_w1_l1_f4          1/1 and 1/1, 4 and 4 fingers 306.0
+cascode_mirror_w2_l0p5_f32_c4_d2 2/0.5 and 1/0.5, 32 and 4    437.1
+                                 fingers, 2 d
+================================ ============================ ===============
 
 ================= ====== ====== ===============
 cell              W (um) L (um) area (um2)
