@@ -63,6 +63,31 @@ proc mim_cap {p} {
     return [list {top bot} [list "XC1 top bot sky130_fd_pr__cap_mim_m3_1 w=$w l=$l"]]
 }
 
+# inner nodes of a series pair are named after the gate's output
+proc logic_row {p} {
+    dict with p {}
+    set n "sky130_fd_pr__nfet_01v8 w=$wn l=$l"
+    set p "sky130_fd_pr__pfet_01v8 w=$wp l=$l"
+    set devices {}
+    foreach gate $gates {
+        lassign $gate kind y a b
+        switch $kind {
+            inv {
+                lappend devices "X${y}_N $y $a vss vss $n" "X${y}_P $y $a vdd vdd $p"
+            }
+            nand2 {
+                lappend devices "X${y}_NA $y $a ${y}_n vss $n" "X${y}_NB ${y}_n $b vss vss $n" \
+                    "X${y}_PA $y $a vdd vdd $p" "X${y}_PB $y $b vdd vdd $p"
+            }
+            nor2 {
+                lappend devices "X${y}_NA $y $a vss vss $n" "X${y}_NB $y $b vss vss $n" \
+                    "X${y}_PA ${y}_p $a vdd vdd $p" "X${y}_PB $y $b ${y}_p vdd $p"
+            }
+        }
+    }
+    return [list [concat $inputs $outputs vdd vss] $devices]
+}
+
 # Every cell goes through its primitive's own check first, so that a size the layout refuses
 # writes no schematic and the sizes written are the ones drawn.
 set checked {}

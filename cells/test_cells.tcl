@@ -21,4 +21,20 @@ set test_cells {
     tail_mirror_max          {tail_mirror {-w 10 -l 10 -ratio 32 -dummies 4 -ring_width 2 -ring_gap 2}}
     switch_bank_max          {switch_bank {-w 2 -l 10 -bits 4 -wn 10 -wp 10 -linv 2 -ring_width 2 -ring_gap 2}}
     mim_cap_max              {mim_cap {-w 100 -l 100}}
+    logic_row_wn0p42_wp0p42_l0p15_g1 {logic_row {-gates {{inv y a}} -inputs a -outputs y -wn 0.42 -wp 0.42 -l 0.15}}
+    logic_row_wn1_wp2_l0p5_g3 {logic_row {-gates {{nand2 x a b} {nor2 y x c} {inv z y}} -inputs {a b c} -outputs {z y} -wn 1 -wp 2 -l 0.5}}
+    logic_row_wn0p42_wp0p84_l0p15_g11 {logic_row {-gates {{nor2 nor10 code1 code0} {inv or10 nor10} {nand2 nand10 code1 code0}
+        {inv and10 nand10} {nor2 t1 code2 or10} {nor2 t2 code2 code1} {nor2 t3 code2 and10} {inv t4 code2}
+        {nand2 t5 code2 or10} {nand2 t6 code2 code1} {nand2 t7 code2 and10}}
+        -inputs {code0 code1 code2} -outputs {t1 t2 t3 t4 t5 t6 t7} -wn 0.42 -wp 0.84 -l 0.15}}
+    logic_row_max {logic_row {-gates {{inv b0 a0} {inv b1 a1} {inv b2 a2} {inv b3 a3}
+        {nand2 l0 b1 b0} {nand2 l1 b1 a0} {nand2 l2 a1 b0} {nand2 l3 a1 a0}
+        {nand2 h0 b3 b2} {nand2 h1 b3 a2} {nand2 h2 a3 b2} {nand2 h3 a3 a2}
+        {nor2 y0 l0 h0} {nor2 y1 l1 h0} {nor2 y2 l2 h0} {nor2 y3 l3 h0}
+        {nor2 y4 l0 h1} {nor2 y5 l1 h1} {nor2 y6 l2 h1} {nor2 y7 l3 h1}
+        {nor2 y8 l0 h2} {nor2 y9 l1 h2} {nor2 y10 l2 h2} {nor2 y11 l3 h2}
+        {nor2 y12 l0 h3} {nor2 y13 l1 h3} {nor2 y14 l2 h3} {nor2 y15 l3 h3}
+        {inv e0 b0} {inv e1 b1} {inv e2 b2} {inv e3 b3}}
+        -inputs {a0 a1 a2 a3} -outputs {y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 e0 e1 e2 e3}
+        -wn 10 -wp 10 -l 2 -ring_width 2 -ring_gap 2}}
 }

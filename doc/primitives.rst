@@ -37,8 +37,10 @@ w            fet_row, cc_pair, mirror_load,   0.42 um    10 um
 w            switch_bank                      0.42 um    2 um
 l            fet_row, cc_pair, mirror_load,   0.15 um    10 um
              tail_mirror, switch_bank
-wn, wp       switch_bank                      0.42 um    10 um
+wn, wp       switch_bank, logic_row           0.42 um    10 um
 linv         switch_bank                      0.15 um    2 um
+l            logic_row                        0.15 um    2 um
+gates        logic_row                        1 gate     32 gates
 fingers      cc_pair, mirror_load             4          64
 ratio        tail_mirror                      2          32
 dummies      cc_pair, mirror_load,            1          4
@@ -49,10 +51,10 @@ w, l         mim_cap                          1 um       100 um
 width        guard_ring                       0.29 um    2 um
 ring_width   cc_pair, mirror_load,            0.29 um    2 um
              tail_mirror, switch_bank,
-             gain_cell
+             logic_row, gain_cell
 ring_gap     cc_pair, mirror_load,            0.3 um     2 um
              tail_mirror, switch_bank,
-             gain_cell
+             logic_row, gain_cell
 x, y         every primitive but guard_ring   -10000 um  10000 um
 box          guard_ring                       -10000 um  10000 um
 ============ ================================ ========== ==========
@@ -287,6 +289,77 @@ Besides ``pins`` and ``bbox``, the dict holds ``p_ring`` and ``n_ring`` (the out
 two rings) and ``switches`` (the switch rows as ``fet_row`` returns them, bit 0 first), which a
 caller needs to reach net a between the rows.
 
+filpair::logic_row
+------------------
+
+A row of static CMOS gates (inverters and two-input NAND and NOR gates) with every transistor on
+its own diffusion. The NMOS devices stand in one row inside a p+ ring (vss), and the PMOS devices
+in one row above them, inside an n-well with an n+ ring (vdd). The test cell
+``logic_row_wn0p42_wp0p84_l0p15_g11`` is the decoder of the cascoded gain cell
+(cells/gain_cell_cascode.spice) at that cell's sizes.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+gates       required   list of gates, each ``{kind output input1 ?input2?}`` with the kind
+                       ``inv``, ``nand2`` or ``nor2``
+inputs      required   nets driven from outside, in the order of their pins
+outputs     required   nets taken out, in the order of their pins
+wn, wp      0.42, 0.84 NMOS and PMOS widths
+l           0.15       length of every device
+x, y        0          position of the first NMOS device (as for ``fet_row``)
+ring_width  0.34       width of both rings
+ring_gap    0.4        clearance between the devices and each ring
+=========== ========== ==================================================================
+
+A net name is a lower-case letter followed by lower-case letters, digits or underscores, and
+vdd and vss are refused as signals. Every net is driven once, from outside or by one gate. A
+gate input must be an input or the output of a gate, every input must be read by a gate, every
+output must be driven by a gate, and the output of every gate must be an output or be read by
+another gate. A net may not be both an input and an output, and the name of a series pair's
+inner node (``Y_n`` of a NAND and ``Y_p`` of a NOR with output Y) may not be used as a net. A
+list that Tcl cannot read is refused as well, and every refusal names its parameter.
+
+Each gate takes one device column for an inverter and two for a NAND or a NOR, and each column
+holds one NMOS and one PMOS, drawn by ``fet_row`` with ``even`` 0 and one finger. Every device is
+therefore a row of one device, which is not matched and needs no dummies. The NMOS take their
+gates out at the top and the PMOS at the bottom. A metal-3 gate line left of each column joins
+its two gate buses through via stacks, and a metal-3 output line right of each gate joins the
+gate's output.
+
+A NAND's NMOS pair is placed B, A from left to right, and a NOR's PMOS pair A, B. The two drain
+buses of the pair are joined on metal 2 as the inner node, the left device's source goes to its
+ring, and the right device's source bus carries the output on metal 1 to the output line. In a
+NAND the NMOS on A therefore meets the output and the NMOS on B meets vss, and in a NOR the PMOS
+on A meets vdd and the PMOS on B meets the output, as in the schematic. The other devices have
+their sources on the ring and their drains on the output line. Sources are tied to their ring on
+metal 1.
+
+Both rings carry local interconnect and metal 1 on every side, so every wire that leaves a ring
+is on metal 3. Between the rings, horizontal metal-2 tracks join the lines of every net that
+reaches more than one line (each input and each gate output that another gate reads). Nets that
+do not overlap in x share a track. The input pins are metal-3 lines left of the devices, from
+the bottom edge to their tracks. An output's pin is its output line, carried up to the top
+edge. The gates that drive outputs are placed in the order of ``outputs`` and the other gates
+keep their places, so the output pins run from left to right in the order given.
+
+============ ======= ==================================================================
+pin          layer   net
+============ ======= ==================================================================
+inputs       met3    one line a net from the bottom edge, left of the devices, in the
+                     order of ``inputs``
+outputs      met3    the gate's output line up to the top edge, in the order of
+                     ``outputs``
+vdd          met1    n+ ring, the PMOS sources on vdd and the n-well
+vss          met1    p+ ring, the NMOS sources on vss and the substrate
+============ ======= ==================================================================
+
+Returned keys: ``pins``, ``bbox`` (the outer edges of both rings), ``rings`` (the side
+rectangles of the p+ and the n+ ring), ``p_ring`` and ``n_ring`` (their outer edges), ``rows``
+(the ``fet_row`` dict of each device under its schematic name without the X, such as
+``t5_NA``), ``tracks`` (the metal-2 track of each net), ``order`` (the gates as placed) and the
+sizes. The decoder at wn 0.42, wp 0.84 and l 0.15 is 33.39 um wide and 8.88 um tall.
+
 filpair::mim_cap
 ----------------
 
@@ -381,6 +454,20 @@ switch_bank_w1_l1_b2       1      1      2 bits, wn 0.5,  140.4
 ========================== ====== ====== ================ ===============
 
 "2 d" means two dummies at each end of each row, and every other matched cell has one.
+
+===================================== ====== ====== ====== ======================== ===========
+cell                                  wn     wp     l      gates                    area (um2)
+===================================== ====== ====== ====== ======================== ===========
+logic_row_wn0p42_wp0p42_l0p15_g1      0.42   0.42   0.15   one inverter             30.3
+logic_row_wn1_wp2_l0p5_g3             1      2      0.5    NAND, NOR and inverter,  139.1
+                                                           outputs not in gate
+                                                           order
+logic_row_wn0p42_wp0p84_l0p15_g11     0.42   0.84   0.15   the cascoded cell's      310.0
+                                                           decoder
+logic_row_max                         10     10     2      32 (a 4 to 16 decoder    9094
+                                                           and four buffers), 2 um
+                                                           rings at a 2 um gap
+===================================== ====== ====== ====== ======================== ===========
 
 ================= ====== ====== ===============
 cell              W (um) L (um) area (um2)

@@ -12,6 +12,7 @@ namespace eval filpair {
         bits        4
         inverter_w  10
         inverter_l  2
+        logic_gates 32
         plate       100
         ring_width  2
         ring_gap    2
