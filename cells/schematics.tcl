@@ -57,6 +57,24 @@ proc switch_bank {p} {
     return [list [concat $ports vdd vss] $devices]
 }
 
+# each group a string from x to out, its inner nets named as in the cascoded gain cell
+proc shunt_strings {p} {
+    dict with p {}
+    set ports {x out}
+    set devices {}
+    set group 0
+    foreach count $units {
+        incr group
+        lappend ports g$group
+        for {set i 1} {$i <= $count} {incr i} {
+            set from [expr {$i == 1 ? "x" : "s${group}_[expr {$i - 1}]"}]
+            set to [expr {$i == $count ? "out" : "s${group}_$i"}]
+            lappend devices "XMS${group}_$i $to g$group $from vss sky130_fd_pr__nfet_01v8 w=$w l=$l"
+        }
+    }
+    return [list [concat $ports vss] $devices]
+}
+
 # Magic extracts the capacitor with its top plate first, w across and l up
 proc mim_cap {p} {
     dict with p {}

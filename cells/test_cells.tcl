@@ -21,4 +21,8 @@ set test_cells {
     tail_mirror_max          {tail_mirror {-w 10 -l 10 -ratio 32 -dummies 4 -ring_width 2 -ring_gap 2}}
     switch_bank_max          {switch_bank {-w 2 -l 10 -bits 4 -wn 10 -wp 10 -linv 2 -ring_width 2 -ring_gap 2}}
     mim_cap_max              {mim_cap {-w 100 -l 100}}
+    shunt_strings_w0p42_l0p15_g2 {shunt_strings {-w 0.42 -l 0.15 -units {1 2}}}
+    shunt_strings_w0p42_l4_g7 {shunt_strings {-w 0.42 -l 4 -units {2 2 4 4 8 8 4}}}
+    shunt_strings_w1_l1_g2_r5 {shunt_strings {-w 1 -l 1 -units {3 5} -row_units 5}}
+    shunt_strings_max        {shunt_strings {-w 2 -l 10 -units {16 16 16 16 16 16 16 16} -row_units 32 -dummies 4 -ring_width 2 -ring_gap 2}}
 }

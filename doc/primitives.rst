@@ -34,25 +34,30 @@ option       primitives                       least      largest
 ============ ================================ ========== ==========
 w            fet_row, cc_pair, mirror_load,   0.42 um    10 um
              tail_mirror
-w            switch_bank                      0.42 um    2 um
+w            switch_bank, shunt_strings       0.42 um    2 um
 l            fet_row, cc_pair, mirror_load,   0.15 um    10 um
-             tail_mirror, switch_bank
+             tail_mirror, switch_bank,
+             shunt_strings
 wn, wp       switch_bank                      0.42 um    10 um
 linv         switch_bank                      0.15 um    2 um
 fingers      cc_pair, mirror_load             4          64
 ratio        tail_mirror                      2          32
 dummies      cc_pair, mirror_load,            1          4
-             tail_mirror
+             tail_mirror, shunt_strings
 bits         switch_bank                      1          4
+units        shunt_strings                    1 group    8 groups
+units (each) shunt_strings                    1          16
+row_units    shunt_strings                    largest    32
+                                              group
 pattern      fet_row                          1 gate     100 gates
 w, l         mim_cap                          1 um       100 um
 width        guard_ring                       0.29 um    2 um
 ring_width   cc_pair, mirror_load,            0.29 um    2 um
              tail_mirror, switch_bank,
-             gain_cell
+             gain_cell, shunt_strings
 ring_gap     cc_pair, mirror_load,            0.3 um     2 um
              tail_mirror, switch_bank,
-             gain_cell
+             gain_cell, shunt_strings
 x, y         every primitive but guard_ring   -10000 um  10000 um
 box          guard_ring                       -10000 um  10000 um
 ============ ================================ ========== ==========
@@ -324,6 +329,83 @@ bot          met3    bottom plate
 Returned keys: ``w`` and ``l`` as drawn, ``capm`` (the plate), ``bbox`` (the metal 3 plate's
 outer edge) and ``pins``.
 
+filpair::shunt_strings
+----------------------
+
+The gain shunt of the cascoded gain cell. Group k is a string of ``units`` k equal NMOS
+devices in series between nets x and out, and every gate of the group is on the group's own
+line (``g1`` and up). The strings are drawn in rows of shared diffusion, each row in its own
+hole of one p+ ring.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+w, l        required   unit width and length
+units       required   units of each group, in group order (``{2 2 4 4 8 8 4}`` in the
+                       cascoded gain cell)
+row_units   12         most units in one row
+dummies     1          dummies at each end of each row
+x, y        0          position of the first row (as for ``fet_row``)
+ring_width  0.34       p+ ring width
+ring_gap    0.4        clearance between the devices and the ring
+=========== ========== ==================================================================
+
+The groups are packed in order into rows of at most ``row_units`` units, and a group is never
+split, so ``row_units`` must be at least the largest group. The first row is at the top and
+the others are placed below it. In a row the strings lie end to end and alternate in
+direction, so neighbouring strings share their end contact column and the columns read x,
+out, x and so on from the left. Inside a string the inner nodes are diffusion without
+contacts, and the gates are spaced at poly.2 (0.21 um). Magic extracts one device a gate with
+its own inner net between each pair, as in the schematic. Across a contact column the gate
+pitch is L + 0.28 um, as in ``fet_row``.
+
+Each row has its dummies at both ends, as wide and as long as a unit. Their gates and both
+diffusions are on the net of the end column beside them, which is x on the left and x or out on
+the right. The dummy gates are joined under the row by a poly bar, and a poly contact ties the
+bar to a local-interconnect bar across the end columns.
+
+The gates of a group share one poly bar above the row with one poly contact at its middle.
+When two neighbouring contacts would lie closer than their nitride cuts allow (npc.2), the
+second one is placed 0.64 um higher. This happens only beside a group of one unit shorter than
+0.36 um. A metal-1 riser takes each contact to the group's own metal-2 track above the row, and
+the track runs to the group's metal-3 stub. The stubs are spread evenly in group order between
+the x and out straps, and each runs down over the rows and the ring to the bottom edge of the
+bounding box.
+
+Under each row, every contact column reaches a metal-2 bus for x or for out through via1. The
+x buses of all rows meet a metal-3 strap on the left and the out buses a metal-3 strap on the
+right. Both straps have the same length and lie symmetrically about the returned axis.
+
+The rings of neighbouring rows share their side, so the tap is one shape with one hole a row.
+Every diffusion lies within 8 um of a contact row of its ring at the largest sizes (LU.2 and
+LU.3).
+
+============ ======= ================================================================
+pin          layer   net
+============ ======= ================================================================
+x            met3    strap on the left, every x column and the left dummies
+out          met3    strap on the right, every out column
+g1..         met3    gate line of each group, a stub that reaches the bottom edge of
+                     the bounding box, group 1 leftmost
+vss          met1    bottom side of the lowest ring, the body of every device
+============ ======= ================================================================
+
+Besides ``pins`` and ``bbox``, the dict holds ``axis`` (the x of the line about which x and
+out mirror each other), ``ring`` (the four sides of each row's ring, first row first),
+``rows`` and ``groups``. Each row gives its ``groups``, its ``pattern`` (``d`` for a dummy and
+a letter for each group, ``A`` for group 1), the nets at its two ``ends`` and its ``diff``.
+Each group gives its ``row`` (0 for the first), ``units``, its ``gates`` (the rectangle of its
+gates over the diffusion), its poly ``contact`` and its ``level`` (0, or 1 when raised), and
+its ``stub``.
+
+For the sizes of the cascoded gain cell (W 0.42 um, L 4 um) the rows read
+``dAABBCCCCDDDDd``, ``dEEEEEEEEd`` and ``dFFFFFFFFGGGGd``, and the block measures 61.87 by
+12.28 um with its ring.
+
+The test cells' schematics name the devices ``XMS<k>_<i>`` and the inner nets ``s<k>_<i>`` as
+in cells/gain_cell_cascode.spice, with the gate lines ``g<k>`` where the gain cell has
+``t<k>``.
+
 filpair::gain_cell
 ------------------
 
@@ -394,3 +476,15 @@ mim_cap_w1_l20    1      20     26.0
 The smallest capacitor sits at capm.1 on both sides, and ``mim_cap_w1_l20`` at the capm.6
 ratio. The areas are the figures of ``signoff run signoff/filpair.toml`` (the ``area_um2``
 figures of its lvs check).
+
+============================ ====== ====== ======================= ===============
+cell                         W (um) L (um) units                   area (um2)
+============================ ====== ====== ======================= ===============
+shunt_strings_w0p42_l0p15_g2 0.42   0.15   1 2                     24.5
+shunt_strings_w0p42_l4_g7    0.42   4      2 2 4 4 8 8 4           778.4
+shunt_strings_w1_l1_g2_r5    1      1      3 5, row_units 5        98.3
+============================ ====== ====== ======================= ===============
+
+The areas of the shunt_strings cells are the ``area_um2`` figures of a run of the drc, lvs and
+pex checks on these cells alone. ``shunt_strings_max`` holds eight groups of 16 units of W 2 um
+and L 10 um in four rows of 32, with four dummies at each end and a 2 um ring at a 2 um gap.

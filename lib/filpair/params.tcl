@@ -10,6 +10,9 @@ namespace eval filpair {
         gates       100
         switch_w    2
         bits        4
+        groups      8
+        units       16
+        row_units   32
         inverter_w  10
         inverter_l  2
         plate       100
