@@ -46,4 +46,8 @@ set test_cells {
         {inv e0 b0} {inv e1 b1} {inv e2 b2} {inv e3 b3}}
         -inputs {a0 a1 a2 a3} -outputs {y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 e0 e1 e2 e3}
         -wn 10 -wp 10 -l 2 -ring_width 2 -ring_gap 2}}
+    shunt_strings_w0p42_l0p15_g2 {shunt_strings {-w 0.42 -l 0.15 -units {1 2}}}
+    shunt_strings_w0p42_l4_g7 {shunt_strings {-w 0.42 -l 4 -units {2 2 4 4 8 8 4}}}
+    shunt_strings_w1_l1_g2_r5 {shunt_strings {-w 1 -l 1 -units {3 5} -row_units 5}}
+    shunt_strings_max        {shunt_strings {-w 2 -l 10 -units {16 16 16 16 16 16 16 16} -row_units 32 -dummies 4 -ring_width 2 -ring_gap 2}}
 }
