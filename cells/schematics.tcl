@@ -37,6 +37,13 @@ proc mirror_load {p} {
         [concat [fingers A $fingers x x vdd vdd $model $w $l] [fingers B $fingers out x vdd vdd $model $w $l]]]
 }
 
+proc source_pair {p} {
+    dict with p {}
+    set model sky130_fd_pr__pfet_01v8
+    return [list {g da db vdd} \
+        [concat [fingers A $fingers da g vdd vdd $model $w $l] [fingers B $fingers db g vdd vdd $model $w $l]]]
+}
+
 proc tail_mirror {p} {
     dict with p {}
     set model sky130_fd_pr__nfet_01v8

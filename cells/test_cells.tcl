@@ -21,4 +21,8 @@ set test_cells {
     tail_mirror_max          {tail_mirror {-w 10 -l 10 -ratio 32 -dummies 4 -ring_width 2 -ring_gap 2}}
     switch_bank_max          {switch_bank {-w 2 -l 10 -bits 4 -wn 10 -wp 10 -linv 2 -ring_width 2 -ring_gap 2}}
     mim_cap_max              {mim_cap {-w 100 -l 100}}
+    source_pair_w4_l1_f6     {source_pair {-w 4 -l 1 -fingers 6 -dummies 1}}
+    source_pair_w0p42_l0p15_f4 {source_pair {-w 0.42 -l 0.15 -fingers 4 -dummies 1}}
+    source_pair_w1_l0p5_f10_d2 {source_pair {-w 1 -l 0.5 -fingers 10 -dummies 2}}
+    source_pair_max          {source_pair {-w 10 -l 10 -fingers 64 -dummies 4 -ring_width 2 -ring_gap 2}}
 }

@@ -33,26 +33,28 @@ Each option is held between the bounds below, and the error names the option and
 option       primitives                       least      largest
 ============ ================================ ========== ==========
 w            fet_row, cc_pair, mirror_load,   0.42 um    10 um
-             tail_mirror
+             source_pair, tail_mirror
 w            switch_bank                      0.42 um    2 um
 l            fet_row, cc_pair, mirror_load,   0.15 um    10 um
-             tail_mirror, switch_bank
+             source_pair, tail_mirror,
+             switch_bank
 wn, wp       switch_bank                      0.42 um    10 um
 linv         switch_bank                      0.15 um    2 um
-fingers      cc_pair, mirror_load             4          64
+fingers      cc_pair, mirror_load,            4          64
+             source_pair
 ratio        tail_mirror                      2          32
 dummies      cc_pair, mirror_load,            1          4
-             tail_mirror
+             source_pair, tail_mirror
 bits         switch_bank                      1          4
 pattern      fet_row                          1 gate     100 gates
 w, l         mim_cap                          1 um       100 um
 width        guard_ring                       0.29 um    2 um
 ring_width   cc_pair, mirror_load,            0.29 um    2 um
-             tail_mirror, switch_bank,
-             gain_cell
+             source_pair, tail_mirror,
+             switch_bank, gain_cell
 ring_gap     cc_pair, mirror_load,            0.3 um     2 um
-             tail_mirror, switch_bank,
-             gain_cell
+             source_pair, tail_mirror,
+             switch_bank, gain_cell
 x, y         every primitive but guard_ring   -10000 um  10000 um
 box          guard_ring                       -10000 um  10000 um
 ============ ================================ ========== ==========
@@ -214,6 +216,49 @@ out          met3    output drain
 vdd          met1    n+ ring, sources, dummies and the n-well
 ============ ======= ================================================
 
+filpair::source_pair
+--------------------
+
+The matched PMOS current sources of the cascoded gain cell: MP1 (A) and MP2 (B) share one gate,
+with their sources on vdd, in two rows that share one source channel, inside an n-well with its
+n+ ring tied to vdd. It is drawn as ``mirror_load`` without the diode.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+w, l        required   finger width and length
+fingers     required   fingers of each device, even and at least 4
+dummies     1          dummies at each end of each row
+x, y        0          position of the upper row
+ring_width  0.34       n+ ring width
+ring_gap    0.4        clearance between the devices and the ring
+=========== ========== ==================================================================
+
+A multiple of 4 fingers takes the order of ``cc_pair``. Any other even count (6, 10 and up)
+puts ``AA``, then fingers - 4 B fingers, then ``AA`` in the upper row (``AABBAA`` for 6), and
+the lower row swaps A and B. Each device then has its full finger count and both centroids lie
+on the centre of the rows. The upper row holds more A than B fingers, however, so for these
+counts the centroids are apart in y, by a third of the distance between the row centres for 6
+fingers and a fifth for 10, and a vertical gradient is not cancelled.
+
+The gate buses (``g``) are joined on the left by a metal-1 strap, and a metal-3 strap over it
+joins the drain buses of A. The drain buses of B are joined on the right. The lower row orders its
+drain buses B before A, so both metal-3 straps are drawn over the height of the two, which makes
+da and db mirror images about the centre of the rows (returned as ``axis``, in um). The source
+bus in the channel is carried on metal 1 to the right side of the ring, as in the load.
+
+============ ======= ================================================
+pin          layer   net
+============ ======= ================================================
+g            met1    both gates (vbp in the gain cell)
+da           met3    drain of A (f1)
+db           met3    drain of B (f2)
+vdd          met1    n+ ring, sources, dummies and the n-well
+============ ======= ================================================
+
+Returned keys: ``rows``, ``axis``, ``pins``, ``bbox``, ``ring``, ``row_upper`` and
+``row_lower``.
+
 filpair::tail_mirror
 --------------------
 
@@ -371,6 +416,9 @@ cc_pair_w1_l0p5_f12_d2     1      0.5    12 fingers, 2 d  93.7
 mirror_load_w8_l1_f8       8      1      8 fingers        321.7
 mirror_load_w0p42_l0p15_f4 0.42   0.15   4 fingers        29.1
 mirror_load_w2_l0p5_f4_d2  2      0.5    4 fingers, 2 d   77.4
+source_pair_w4_l1_f6       4      1      6 fingers        163.8
+source_pair_w0p42_l0p15_f4 0.42   0.15   4 fingers        29.1
+source_pair_w1_l0p5_f10_d2 1      0.5    10 fingers, 2 d  88.9
 tail_mirror_w4_l1_r10      4      1      ratio 10         238.9
 tail_mirror_w0p42_l0p15_r2 0.42   0.15   ratio 2          22.6
 tail_mirror_w1_l0p5_r4_d2  1      0.5    ratio 4, 2 d     56.9
