@@ -50,4 +50,8 @@ set test_cells {
     shunt_strings_w0p42_l4_g7 {shunt_strings {-w 0.42 -l 4 -units {2 2 4 4 8 8 4}}}
     shunt_strings_w1_l1_g2_r5 {shunt_strings {-w 1 -l 1 -units {3 5} -row_units 5}}
     shunt_strings_max        {shunt_strings {-w 2 -l 10 -units {16 16 16 16 16 16 16 16} -row_units 32 -dummies 4 -ring_width 2 -ring_gap 2}}
+    source_pair_w4_l1_f6     {source_pair {-w 4 -l 1 -fingers 6 -dummies 1}}
+    source_pair_w0p42_l0p15_f4 {source_pair {-w 0.42 -l 0.15 -fingers 4 -dummies 1}}
+    source_pair_w1_l0p5_f10_d2 {source_pair {-w 1 -l 0.5 -fingers 10 -dummies 2}}
+    source_pair_max          {source_pair {-w 10 -l 10 -fingers 64 -dummies 4 -ring_width 2 -ring_gap 2}}
 }
