@@ -44,6 +44,18 @@ proc source_pair {p} {
         [concat [fingers A $fingers da g vdd vdd $model $w $l] [fingers B $fingers db g vdd vdd $model $w $l]]]
 }
 
+proc bias_rows {p} {
+    dict with p {}
+    set model [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set ring_net [filpair::bias_rows_ring_net $type]
+    set lines {}
+    foreach device $devices {
+        lassign $device name w l count drain gate
+        lappend lines {*}[fingers ${name}_ $count $drain $gate $ring_net $ring_net $model $w $l]
+    }
+    return [list [concat [filpair::bias_rows_nets $devices] $ring_net] $lines]
+}
+
 proc tail_mirror {p} {
     dict with p {}
     set model sky130_fd_pr__nfet_01v8

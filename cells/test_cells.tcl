@@ -25,4 +25,8 @@ set test_cells {
     source_pair_w0p42_l0p15_f4 {source_pair {-w 0.42 -l 0.15 -fingers 4 -dummies 1}}
     source_pair_w1_l0p5_f10_d2 {source_pair {-w 1 -l 0.5 -fingers 10 -dummies 2}}
     source_pair_max          {source_pair {-w 10 -l 10 -fingers 64 -dummies 4 -ring_width 2 -ring_gap 2}}
+    bias_rows_n_mbp_mnb      {bias_rows {-type n -devices {{MBP 4 1 2 vbp ibias} {MNB 1 3.5 1 vbn vbn}}}}
+    bias_rows_p_mpb_mpn      {bias_rows {-type p -devices {{MPB 4 1 1 vbp vbp} {MPN 4 1 1 vbn vbp}}}}
+    bias_rows_n_w0p42_l0p15  {bias_rows {-type n -devices {{MA 0.42 0.15 1 a b} {MB 0.42 0.15 2 b b}}}}
+    bias_rows_p_w0p42_l0p15  {bias_rows {-type p -devices {{MA 0.42 0.15 2 a b} {MB 0.42 0.15 1 b b}} -ring_width 0.29 -ring_gap 0.3}}
 }

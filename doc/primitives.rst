@@ -33,15 +33,18 @@ Each option is held between the bounds below, and the error names the option and
 option       primitives                       least      largest
 ============ ================================ ========== ==========
 w            fet_row, cc_pair, mirror_load,   0.42 um    10 um
-             source_pair, tail_mirror
+             source_pair, tail_mirror,
+             bias_rows
 w            switch_bank                      0.42 um    2 um
 l            fet_row, cc_pair, mirror_load,   0.15 um    10 um
              source_pair, tail_mirror,
-             switch_bank
+             switch_bank, bias_rows
 wn, wp       switch_bank                      0.42 um    10 um
 linv         switch_bank                      0.15 um    2 um
 fingers      cc_pair, mirror_load,            4          64
              source_pair
+fingers      bias_rows                        1          64
+devices      bias_rows                        1          8
 ratio        tail_mirror                      2          32
 dummies      cc_pair, mirror_load,            1          4
              source_pair, tail_mirror
@@ -51,10 +54,12 @@ w, l         mim_cap                          1 um       100 um
 width        guard_ring                       0.29 um    2 um
 ring_width   cc_pair, mirror_load,            0.29 um    2 um
              source_pair, tail_mirror,
-             switch_bank, gain_cell
+             switch_bank, bias_rows,
+             gain_cell
 ring_gap     cc_pair, mirror_load,            0.3 um     2 um
              source_pair, tail_mirror,
-             switch_bank, gain_cell
+             switch_bank, bias_rows,
+             gain_cell
 x, y         every primitive but guard_ring   -10000 um  10000 um
 box          guard_ring                       -10000 um  10000 um
 ============ ================================ ========== ==========
@@ -291,6 +296,54 @@ tail         met3    MT's drain
 vss          met1    p+ ring, sources, dummies and the substrate
 ============ ======= ================================================
 
+filpair::bias_rows
+------------------
+
+Single devices of one type, each in its own row, stacked from the top down in the order given
+inside one ring: a p+ ring on vss for ``n`` and an n+ ring on vdd in an n-well for ``p``. Every
+source is on the ring's net. The gain cell's bias devices are drawn with it.
+
+=========== ========== ==================================================================
+option      default    meaning
+=========== ========== ==================================================================
+type        required   ``n`` or ``p``
+devices     required   list of ``{name w l fingers drain gate}``, one element a device
+x, y        0          position of the first row (as for ``fet_row``)
+ring_width  0.34       ring width
+ring_gap    0.4        clearance between the devices and the ring
+=========== ========== ==================================================================
+
+The cascoded gain cell takes ``-type n -devices {{MBP 4 1 2 vbp ibias} {MNB 1 3.5 1 vbn vbn}}``
+and ``-type p -devices {{MPB 4 1 1 vbp vbp} {MPN 4 1 1 vbn vbp}}``. A name is letters and
+digits and is used once. W and L are held to the bounds of the other primitives. One finger is
+drawn as a single device without dummies (``A``), and an even count as one run with a dummy at
+each end (``dAAd`` for 2). Other odd counts are refused, because a run must start and end on
+the source. Net names are in lower case and must differ from the ring's net.
+
+The nets are placed in metal-3 columns to the right of the widest row, in the order in which
+they first appear in the list, reading each device's drain before its gate. A column is 0.33 um
+wide (a via2 with its m3.4 enclosure) and the columns are m3.2 apart. A drain bus is carried on metal 2 to its net's column. A gate bus is carried on
+local interconnect under the drain bus and rises to metal 3 through a via stack above it, so
+that its metal-2 pad clears every drain bus that passes the column. A device whose drain is its
+gate is a diode, and its gate and drain buses are joined on the left of its row by a metal-1
+strap, as in ``mirror_load``. Every column runs up to the ring's outer edge. Each row's source
+bus is carried on metal 1 to the left side of the ring.
+
+The rows are tapped only by the ring, so after the option checks the rows are placed once
+without painting, and the call is refused if any diffusion lies more than 15 um from the ring's
+contact rows (LU.2 for ``n``, LU.3 for ``p``). Two rows of W 10 um and 64 fingers are accepted
+and three such rows are refused.
+
+============ ======= ================================================
+pin          layer   net
+============ ======= ================================================
+drain, gate  met3    each distinct drain and gate net, left to right
+vss or vdd   met1    the ring and every source
+============ ======= ================================================
+
+Returned keys: ``type``, ``devices`` (as drawn), ``nets``, ``pins``, ``bbox``, ``ring`` and
+``rows`` (the rows as ``fet_row`` returns them, first device first).
+
 filpair::switch_bank
 --------------------
 
@@ -429,6 +482,18 @@ switch_bank_w1_l1_b2       1      1      2 bits, wn 0.5,  140.4
 ========================== ====== ====== ================ ===============
 
 "2 d" means two dummies at each end of each row, and every other matched cell has one.
+
+The bias rows are drawn at the gain cell's two sets and at the least W and L, where the p cell
+also takes the least ring width and gap.
+
+======================= ==== ================================================ ===============
+cell                    type devices                                          area (um2)
+======================= ==== ================================================ ===============
+bias_rows_n_mbp_mnb     n    MBP 4/1, 2 fingers; MNB 1/3.5, diode             91.7
+bias_rows_p_mpb_mpn     p    MPB 4/1, diode; MPN 4/1                          62.5
+bias_rows_n_w0p42_l0p15 n    MA 0.42/0.15; MB 0.42/0.15, 2 fingers, diode     30.0
+bias_rows_p_w0p42_l0p15 p    MA 0.42/0.15, 2 fingers; MB 0.42/0.15, diode     29.2
+======================= ==== ================================================ ===============
 
 ================= ====== ====== ===============
 cell              W (um) L (um) area (um2)

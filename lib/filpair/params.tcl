@@ -5,6 +5,7 @@ namespace eval filpair {
         w           10
         l           10
         fingers     64
+        devices     8
         ratio       32
         dummies     4
         gates       100

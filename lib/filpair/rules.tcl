@@ -60,6 +60,8 @@ namespace eval filpair {
         capm.4      0.14
         nwell.1     0.84
         nwell.2a    1.27
+        lu.2        15.0
+        lu.3        15.0
     }
     # a ratio, not a length
     set rule(capm.6) 20
