@@ -9,7 +9,7 @@ CELLS := $(shell $(TCLSH) scripts/cell_names.tcl)
 # gain cells drawn from the fixed tables in tests/cases, each signed off like the test cells
 TABLE_CELLS := $(shell $(TCLSH) scripts/cell_names.tcl tables)
 TABLE_GDS   := $(TABLE_CELLS:%=build/gds/%.gds)
-GDS   := $(CELLS:%=build/gds/%.gds) build/gds/gain_cell.gds $(TABLE_GDS)
+GDS   := $(CELLS:%=build/gds/%.gds) build/gds/gain_cell.gds build/gds/gain_cell_cascode.gds $(TABLE_GDS)
 # the layout check judges transistor rows and their rings, so capacitor cells are left out
 CHECKED := $(filter-out build/gds/mim_cap_%,$(GDS))
 LIB   := $(wildcard lib/filpair/*.tcl)
@@ -31,7 +31,7 @@ STUDIES := signoff/studies.toml
 PLOT_VENV := build/plot-venv
 
 .PHONY: all layouts schematics table-schematics gain-cell-score sizing cell-benches test unit check-layout check-generated check-datasheet check-register \
-	check-symbol check-model cascode-tables check-cascode-tables datasheet schematic-results layout-picture signoff pending clean lef model \
+	check-symbol check-model cascode-schematic-results cascode-tables check-cascode-tables datasheet schematic-results layout-picture signoff pending clean lef model \
 	model-figures crossings monte-carlo monte-carlo-repeat input-range half-width plots $(BENCHES:%=bench-%)
 
 all: sizing schematics layouts build/lef/gain_cell.lef build/models/gain_cell.osdi
@@ -47,6 +47,12 @@ build/gds/gain_cell.gds: $(LIB) sizing/device_table.txt cells/gain_cell_layout.t
 	@mkdir -p build/gds build/log
 	@rm -f $@
 	GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_layout.tcl > build/log/gain_cell.log 2>&1 || (tail -20 build/log/gain_cell.log; exit 1)
+	@test -s $@
+
+build/gds/gain_cell_cascode.gds: $(LIB) sizing/cascode_device_table.txt cells/gain_cell_cascode_layout.tcl
+	@mkdir -p build/gds build/log
+	@rm -f $@
+	GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_cascode_layout.tcl > build/log/gain_cell_cascode.log 2>&1 || (tail -20 build/log/gain_cell_cascode.log; exit 1)
 	@test -s $@
 
 $(TABLE_GDS): build/gds/gain_cell_%.gds: tests/cases/gain_cell_table_%.txt $(LIB) cells/gain_cell_layout.tcl
@@ -140,16 +146,28 @@ check-datasheet: schematic-results
 	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/summary_table.rst doc/datasheet_tables.rst \
 		doc/cosim_tables.rst models/gain_cell_extracted.txt
 
-# the cascoded variant's tables, from its sign-off run on the schematic
+# the cascoded variant's tables, from its sign-off run on the extracted cell and its benches run
+# again on the schematic
+# give CASCODE_TABLES_OPTIONS=-schematic for a sign-off run made while the cell had no layout
 CASCODE_RUN := build/signoff/filpair_cascode
+CASCODE_SCHEMATIC_BENCHES := op ac noise offset cmrr saturation decoder
+CASCODE_TABLES_OPTIONS ?=
 
-cascode-tables:
-	$(TCLSH) doc/cascode_tables.tcl $(CASCODE_RUN) doc/cascode_tables.rst
+cascode-schematic-results:
+	@mkdir -p build/log
+	@for bench in $(CASCODE_SCHEMATIC_BENCHES); do \
+		echo "signoff sim signoff/filpair_cascode.toml $$bench --schematic"; \
+		signoff sim signoff/filpair_cascode.toml $$bench --schematic > build/log/cascode_schematic_$$bench.log 2>&1 || \
+			{ tail -20 build/log/cascode_schematic_$$bench.log; exit 1; }; \
+	done
 
-check-cascode-tables:
+cascode-tables: cascode-schematic-results
+	$(TCLSH) doc/cascode_tables.tcl $(CASCODE_TABLES_OPTIONS) $(CASCODE_RUN) doc/cascode_tables.rst
+
+check-cascode-tables: cascode-schematic-results
 	@mkdir -p $(FRESH)/doc
-	$(TCLSH) doc/cascode_tables.tcl $(CASCODE_RUN) $(FRESH)/doc/cascode_tables.rst
-	$(TCLSH) scripts/check_generated.tcl $(FRESH) doc/cascode_tables.rst
+	$(TCLSH) doc/cascode_tables.tcl $(CASCODE_TABLES_OPTIONS) $(CASCODE_RUN) $(FRESH)/doc/cascode_tables.rst
+	$(TCLSH) scripts/check_generated.tcl -last-digit $(FRESH) doc/cascode_tables.rst
 
 # one bench at tt outside signoff, on the committed schematic or the register model
 $(BENCHES:%=bench-%): bench-%:
@@ -160,8 +178,9 @@ $(BENCHES:%=bench-%): bench-%:
 		if [ $$status -eq 0 ] && [ $* = ac ]; then $(TCLSH) $(CURDIR)/benches/gain_figures.tcl run.log || status=1; fi; \
 		exit $$status; }
 
-layout-picture: build/gds/gain_cell.gds
-	$(PYTHON_EXE) doc/figures/render_layout.py $< doc/figures/gain_cell_layout.png
+layout-picture: build/gds/gain_cell.gds build/gds/gain_cell_cascode.gds
+	$(PYTHON_EXE) doc/figures/render_layout.py build/gds/gain_cell.gds doc/figures/gain_cell_layout.png
+	$(PYTHON_EXE) doc/figures/render_layout.py build/gds/gain_cell_cascode.gds doc/figures/gain_cell_cascode_layout.png
 
 # every process, temperature and supply of the specification's range, with the RC corners both ways
 crossings:

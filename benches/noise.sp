@@ -3,6 +3,8 @@ gain cell input-referred noise density at 1 MHz and 1 kHz, top code
 * typical supply and load for a run on its own, which signoff overrides after the deck
 .param vdd=1.8 cload=1p
 .include ../cells/gain_cell.spice
+* ngspice has no noise analysis with the KLU solver, which a configuration may choose
+.option sparse
 .param acn=0
 .include servo.inc
 .include code_pins.inc

@@ -410,15 +410,20 @@ Each names the test or run of this project that covers it, or says that none doe
        and only then.
      - The bench rule: tests/benches.test, ugb-below-unity and ugb-just-below (0 printed, run
        kept), ugb-just-above (a crossing measured), ugb-sweep-short, ugb-measure-garbled and
-       the two ugb-peak-garbled cases (run void). The variant's tail faults need its layout
-       and stand in signoff/pending under deliverable:cascode_faults.
+       the two ugb-peak-garbled cases (run void). The variant's tail faults tail_open_gain_top
+       and tail_open_ugb_top of ``signoff run signoff/filpair_cascode.toml`` are caught on the
+       extracted netlist (about -99 dB at every code, ugb_top_mhz 0). No servo can balance a
+       stage without gain, so the variant's ac copy prints its balance for the project rows
+       balance_output and balance_inputs instead of stopping (doc/cascode.rst, Faults), held
+       by the balance-figures and balance-worst cases of tests/benches.test.
    * - S4
      - The planned cascode-bias and Miller-path faults leave a net floating and void the run.
      - high
      - The cascode fault ties the PMOS cascode gates to vdd, and the Miller fault cuts the wire
        from the gain cell's output to the nulling device.
-     - Not covered yet. Both are drawn faults (deliverable:cascode_faults and
-       deliverable:driver).
+     - The cascode fault: cascode_gates_vdd of ``signoff run signoff/filpair_cascode.toml``,
+       caught by gain_top on the extracted netlist (-68 dB at tt), with the run kept by the
+       same balance rows as S3. The Miller fault is not covered yet (deliverable:driver).
    * - S5
      - A PMOS cascode gate at vdd less 1.45 V leaves the folded sources in triode at the cold
        slow corners.
@@ -427,5 +432,8 @@ Each names the test or run of this project that covers it, or says that none doe
        their own Vds.
      - On the schematic: the saturation row of signoff/filpair_cascode.toml (least Vds less
        Vdsat of every device meant to be saturated, at least 0 V) at the seven corners, and
-       the op bench at the 45 crossings (doc/cascode.rst, least 0.013 V, on MT). After
-       extraction: not covered yet (deliverable:cascode_layout).
+       the op bench at the 45 crossings (doc/cascode.rst, least 0.013 V, on MT, at commit
+       f96865d before the cascodes and the mirror took four fingers). After extraction: the
+       same row at the seven corners, now printed by the saturation bench, which finds every
+       device of the extracted netlist by its nets (least 0.018 V, on MT at fs, in
+       doc/cascode_tables.rst). The crossings have not been run on the extracted cell.

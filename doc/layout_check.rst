@@ -23,13 +23,19 @@ order of first appearance over the cell).
 cell, runs the check on the GDS of each, and fails if any of them fails. The capacitor cells
 (``mim_cap_*``) are left out, because they hold no transistor and the check would refuse them.
 ``make test`` runs it after the unit tests and before sign-off. The gain cell passes with 14
-rows, of which the pair's, the load's and the tail mirror's 5 are matched.
+rows, of which the pair's, the load's and the tail mirror's 5 are matched. The cascoded cell
+passes with 60 rows, of which 10 are matched (the pair's, the sources', the mirror's and the
+tail mirror's rows and the three rows of shunt strings). Its many unmatched rows are the decoder's
+and the bias devices' single-transistor islands and the cascodes' islands, each with one device.
 
 Two planted faults of signoff/filpair.toml remove the pair's guard ring and the pair's dummies
 in the library, so both the cc_pair test cells and the gain cell lose them. Each has an entry
 whose expected text names a test cell's problem and one (``guard_ring_removed_gain_cell``,
 ``dummies_removed_gain_cell``) whose text names the gain cell's upper pair row, so the check is
-shown to catch both faults on the gain cell's own drawing.
+shown to catch both faults on the gain cell's own drawing. signoff/filpair_cascode.toml has
+two more entries of the same patches whose texts name the cascoded cell's upper pair row, and
+they run the check on that cell alone (``make check-layout
+CHECKED=build/gds/gain_cell_cascode.gds``).
 
 =========== =================================================================================
 exit status meaning

@@ -729,7 +729,8 @@ into build/gds, and ``cells/schematics.tcl`` writes its SPICE schematic into cel
 same parameters. The schematics are written only after every test cell has passed its
 primitive's own check, so a test cell that the layout would refuse gets no schematic either, and
 each size is written in the layout's form. A transistor cell has one instance a finger and no shorted dummies. A
-capacitor has one instance with the top plate first and the drawn w and l.
+capacitor has one instance with the top plate first and the drawn w and l. Every area in the
+tables below is the ``area_um2`` figure of the lvs check of ``signoff run signoff/filpair.toml``.
 
 ========================== ====== ====== ================ ===============
 cell                       W (um) L (um) size             area (um2)
@@ -809,8 +810,7 @@ mim_cap_w1_l20    1      20     26.0
 ================= ====== ====== ===============
 
 The smallest capacitor sits at capm.1 on both sides, and ``mim_cap_w1_l20`` at the capm.6
-ratio. The areas are the figures of ``signoff run signoff/filpair.toml`` (the ``area_um2``
-figures of its lvs check).
+ratio.
 
 ============================ ====== ====== ======================= ===============
 cell                         W (um) L (um) units                   area (um2)
@@ -820,6 +820,5 @@ shunt_strings_w0p42_l4_g7    0.42   4      2 2 4 4 8 8 4           778.4
 shunt_strings_w1_l1_g2_r5    1      1      3 5, row_units 5        98.3
 ============================ ====== ====== ======================= ===============
 
-The areas of the shunt_strings cells are the ``area_um2`` figures of a run of the drc, lvs and
-pex checks on these cells alone. ``shunt_strings_max`` holds eight groups of 16 units of W 2 um
+``shunt_strings_max`` holds eight groups of 16 units of W 2 um
 and L 10 um in four rows of 32, with four dummies at each end and a 2 um ring at a 2 um gap.

@@ -215,14 +215,14 @@ deck holds the pair and tail as in the cell with the inputs at 0.85 V, the PMOS 
 copy of the reference, and MC1 with its gate on vss carrying the target branch current of 15 uA
 into x at 0.75 V. The fold node that MC1 sets is copied to the drains of the pair and of source
 candidates of 1 to 12 fingers (4/1 um), and the count whose current less the pair's comes
-nearest 15 uA is taken. The report gives every candidate; 6 fingers leave 12.57 uA for the
+nearest 15 uA is taken. The report gives every candidate; 6 fingers leave 12.64 uA for the
 branch.
 
 The length of the NMOS cascode bias diode MNB (1 um wide) is chosen from 2, 2.5, 3, 3.5 and 4 um.
 For each length the whole cell is generated and run at the top code at the seven corners, and
 the length whose least Vds less Vdsat of MN1 and MN1C over the corners is greatest is taken. A
 longer MNB raises vbn, which helps MN1 and takes from MN1C. The report of the committed tree
-gives 0.118 V at 3.5 um, against 0.039 V at 2 um and 0.071 V at 4 um.
+gives 0.108 V at 3.5 um, against 0.009 V at 2 um and 0.063 V at 4 um.
 
 The top gain is then predicted from each device's own operating point at the top code. Lambda is
 gds/Id of each device, and the gain is gm1 times the parallel output resistances of the two
@@ -234,20 +234,20 @@ the same netlist at the seven corners. ``make sizing`` on the committed tree gav
 corner   gm1    gmC    Rup       Rdown      predicted ac     error
          (uS)   (uS)   (MOhm)    (MOhm)     (dB)      (dB)   (dB)
 ======== ====== ====== ========= ========== ========= ====== ======
-tt       695.6  111.7  22.67     40.49      80.10     80.03  +0.06
-ss_cold  768.7  129.8  23.97     44.35      81.56     81.48  +0.08
-ss_hot   587.1  97.0   16.31     21.04      74.64     74.61  +0.03
-ff_cold  799.7  127.5  25.33     43.14      82.12     82.04  +0.08
-ff_hot   605.6  96.8   17.18     20.02      74.96     74.93  +0.03
-sf       706.9  105.1  25.32     42.63      81.01     80.91  +0.10
-fs       679.2  119.7  18.96     36.26      78.54     78.52  +0.03
+tt       695.6  110.1  24.69     25.44      78.81     78.73  +0.08
+ss_cold  768.7  126.0  25.09     25.32      79.72     79.63  +0.09
+ss_hot   587.1  96.6   16.73     14.89      73.30     73.29  +0.01
+ff_cold  799.7  124.4  28.09     26.94      80.83     80.73  +0.09
+ff_hot   605.6  97.6   19.39     12.61      73.31     73.30  +0.01
+sf       706.8  103.8  28.77     27.07      79.88     79.75  +0.12
+fs       679.2  117.8  19.22     22.09      76.88     76.85  +0.03
 ======== ====== ====== ========= ========== ========= ====== ======
 
-The prediction is within 0.1 dB at every corner, because the ac gain is taken at 1 Hz with every
-shunt off and each device's gds is taken where it works. The NMOS stack has 1.2 to 1.9 times the
-resistance of the PMOS stack, so the PMOS cascode and the fold node set most of the gain.
+The prediction is within 0.12 dB at every corner, because the ac gain is taken at 1 Hz with every
+shunt off and each device's gds is taken where it works. With the mirror in four fingers of 1/1
+um the two stacks have resistances within a factor of 1.6 of each other, so both set the gain.
 tests/cascode_sizing.test holds the formula to a hand calculation (MC2 at 120 uS with gmbs, 1 MOhm
 over 100 kOhm, MN2C at 180 uS, 500 kOhm over 500 kOhm, and 700 uS into 12 and 45 MOhm in
 parallel give 76.43 dB), to the same case with MC2's gds doubled (71.38 dB), and holds the two
-choices with unequal candidates in both orders and ties. The full run of ``make sizing`` took
-2 min 12 s with ``SIZING_JOBS=2`` while other simulations shared the two cores.
+choices with unequal candidates in both orders and ties. A run of ``make sizing`` took
+45 s while other simulations shared the machine.

@@ -11,13 +11,15 @@ set cascode_targets {
     table_corner       tt
 }
 
+# The cascodes and the mirror are split into four fingers so that each matched pair can be
+# drawn in a common-centroid order with runs that start and end on the source.
 set cascode_fixed_devices {
-    {MC1  cascode pfet_01v8 4    1    2}
-    {MC2  cascode pfet_01v8 4    1    2}
-    {MN1  mirror  nfet_01v8 4    1    1}
-    {MN2  mirror  nfet_01v8 4    1    1}
-    {MN1C cascode nfet_01v8 4    1    1}
-    {MN2C cascode nfet_01v8 4    1    1}
+    {MC1  cascode pfet_01v8 2    1    4}
+    {MC2  cascode pfet_01v8 2    1    4}
+    {MN1  mirror  nfet_01v8 1    1    4}
+    {MN2  mirror  nfet_01v8 1    1    4}
+    {MN1C cascode nfet_01v8 1    1    4}
+    {MN2C cascode nfet_01v8 1    1    4}
     {MBP  bias    nfet_01v8 4    1    2}
     {MPB  bias    pfet_01v8 4    1    1}
     {MPN  bias    pfet_01v8 4    1    1}

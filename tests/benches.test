@@ -172,6 +172,70 @@ test balance-ac-code {the ac bench names the code whose balance failed} -body {
     regexp -line {^error: code 0: servo did not balance} [slurp [file join $work ac_code.log]]
 } -result 1
 
+# a bench that sets balance_figures prints the balance and goes on
+proc balance_figures {name edits} {
+    global work
+    set ending "echo \"balance_output_mv = \$balance_output_worst\"\necho \"balance_inputs_mv = \$balance_inputs_worst\"\nquit 0"
+    lassign [op_case $name [concat [list ".control" ".control\nset balance_figures" "quit 0" $ending] $edits]] failed figure
+    set log [slurp [file join $work $name.log]]
+    set values {}
+    foreach key {balance_output_mv balance_inputs_mv} {
+        if {![regexp -line "^$key = (\\S+)\$" $log -> value]} {
+            return "no $key"
+        }
+        lappend values [format %.1f $value]
+    }
+    return [list $failed $figure {*}$values]
+}
+test balance-figures-nominal {with balance_figures the balanced bench prints both figures near zero} -body {
+    balance_figures figures_nominal {}
+} -result {0 1 0.0 0.0}
+test balance-figures-output {with balance_figures an output 1.1 mV off x is printed and the run goes on} -body {
+    balance_figures figures_output {"gservo 0 int out xdut.x 1u" "gservo 0 int out xsense 1u\nvsense xsense xdut.x 1.1m"}
+} -result {0 1 1.1 0.0}
+test balance-figures-output-negative {with balance_figures an output 1.1 mV below x is printed as 1.1 mV} -body {
+    balance_figures figures_output_negative {"gservo 0 int out xdut.x 1u" "gservo 0 int out xsense 1u\nvsense xsense xdut.x -1.1m"}
+} -result {0 1 1.1 0.0}
+test balance-figures-inputs {with balance_figures inputs 51 mV apart are printed and the run goes on} -body {
+    balance_figures figures_inputs {"xdut inp inn " "xdut inp inndut " "vinn inn innservo" "vshift inn inndut 51m\nvinn inn innservo"}
+} -result {0 1 0.1 51.0}
+
+# the worst balance over several operating points, on a made-up circuit whose out and x and
+# inputs are held by sources
+proc balance_worst {name outputs inputs} {
+    global root work
+    set deck "made-up circuit for the worst balance\n"
+    append deck ".subckt dut port\nvx x 0 0.9\nrx x port 1k\n.ends\nxdut port dut\n"
+    append deck ".param vo=0.9 vn=0.85\nvout out 0 {vo}\nvinp inp 0 0.85\nvinn inn 0 {vn}\n"
+    append deck ".control\nset balance_figures\nset where = \"case:\"\n"
+    foreach output $outputs input $inputs {
+        append deck "alterparam vo = [expr {0.9 + $output * 1e-3}]\nalterparam vn = [expr {0.85 + $input * 1e-3}]\nreset\nop\n"
+        append deck "source [file join $root benches balance_check.ctl]\n"
+    }
+    append deck "echo \"balance_output_mv = \$balance_output_worst\"\necho \"balance_inputs_mv = \$balance_inputs_worst\"\nquit 0\n.endc\n.end\n"
+    spit [file join $work $name.sp] $deck
+    if {[catch {exec sh -c "cd $work && ngspice -b $name.sp" 2>@1} output]} {
+        return "ngspice failed"
+    }
+    set values {}
+    foreach key {balance_output_mv balance_inputs_mv} {
+        if {![regexp -line "^$key = (\\S+)\$" $output -> value]} {
+            return "no $key"
+        }
+        lappend values [format %.2f $value]
+    }
+    return $values
+}
+test balance-worst-middle {the largest offsets in the middle of three operating points} -body {
+    balance_worst worst_middle {0.5 -1.2 0.3} {10 -60 20}
+} -result {1.20 60.00}
+test balance-worst-first {the largest offsets first} -body {
+    balance_worst worst_first {1.2 0.5 0.3} {60 10 20}
+} -result {1.20 60.00}
+test balance-worst-last {the largest offsets last, each figure at another point} -body {
+    balance_worst worst_last {0.3 0.5 -1.2} {60 10 20}
+} -result {1.20 60.00}
+
 # unity-gain frequency at the top code
 proc ugb_case {name edits} {
     global work

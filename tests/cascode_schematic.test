@@ -91,7 +91,7 @@ test cascode-schematic-committed {the committed table gives exactly cells/gain_c
 
 # refusals
 test cascode-schematic-missing-device {a table without MN2C} -body {
-    refusal no_mn2c {"MN2C    cascode   nfet_01v8  4     1     1\n" ""}
+    refusal no_mn2c {"MN2C    cascode   nfet_01v8  1     1     4\n" ""}
 } -result [list 1 "gain_cell_cascode_schematic: [file join $work no_mn2c.txt]: device MN2C is missing" 0]
 test cascode-schematic-wrong-model {MC1 as nfet_01v8} -body {
     refusal mc1_nfet {"MC1     cascode   pfet_01v8" "MC1     cascode   nfet_01v8"}
@@ -167,7 +167,7 @@ test cascode-schematic-fingers {every row of the committed table gives its count
 test cascode-schematic-fingers-changed {MT at 12 fingers, MC2 at 3 and MS3 at 5 units give those counts} -body {
     finger_problems [table_copy fingers_changed {
         "MT      tail      nfet_01v8  4     1     20" "MT      tail      nfet_01v8  4     1     12"
-        "MC2     cascode   pfet_01v8  4     1     2" "MC2     cascode   pfet_01v8  4     1     3"
+        "MC2     cascode   pfet_01v8  2     1     4" "MC2     cascode   pfet_01v8  2     1     3"
         "MS3     shunt     nfet_01v8  0.42  4     4" "MS3     shunt     nfet_01v8  0.42  4     5"}] fingers_changed
 } -result {}
 

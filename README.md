@@ -15,8 +15,9 @@ corners of the specification. doc/datasheet.rst gives the results beside the sch
 
 The second release adds a cascoded high-gain variant, `gain_cell_cascode` (doc/cascode.rst),
 with the gain cell's ports. Its limits are in signoff/filpair_cascode.limits.toml and its
-configuration is signoff/filpair_cascode.toml. It has no layout yet, so `signoff run` holds its
-rows on the schematic, and the rows, the layout and its drawn faults stand in signoff/pending.
+configuration is signoff/filpair_cascode.toml. It is drawn whole from the library's primitives
+(`make build/gds/gain_cell_cascode.gds`), and `signoff run` judges every row on its netlist
+extracted with wire resistance and capacitance.
 
 The primitive library (lib/filpair) paints its own geometry in Magic. Each procedure checks its
 parameters, draws, and returns the bounding box and pin shapes. doc/primitives.rst describes
@@ -43,10 +44,11 @@ ac, noise, offset and cmrr benches) and checks doc/summary_table.rst, doc/datash
 doc/cosim_tables.rst and models/gain_cell_extracted.txt against the files written from the runs, allowing one unit
 in each figure's last printed digit because the extraction moves the figures slightly from run
 to run. `make datasheet` rewrites those tables from the last runs, and `make layout-picture`
-renders doc/figures/gain_cell_layout.png from the built GDS. The views (symbol, LEF and
+renders doc/figures/gain_cell_layout.png and doc/figures/gain_cell_cascode_layout.png from the built GDS. The views (symbol, LEF and
 behavioural model) are described in doc/datasheet.rst. After the gain cell, `make test` runs
-`signoff run signoff/filpair_cascode.toml` on the cascoded variant's schematic and checks
-doc/cascode_tables.rst against that run (`make cascode-tables` rewrites it).
+`signoff run signoff/filpair_cascode.toml` on the cascoded variant, runs its benches again on the
+schematic (`make cascode-schematic-results`) and checks doc/cascode_tables.rst against those runs
+(`make cascode-tables` rewrites it).
 
 A test case that fails and stays in is listed in tests/misses with its reason. tests/all.tcl
 prints every listed miss, does not count it as a failure, and fails when a listed case passes,
@@ -90,9 +92,9 @@ the XSPICE register clock the extracted cell through its eight codes.
 | folder | contents |
 | --- | --- |
 | lib/filpair/ | primitive library (Tcl package for Magic) |
-| cells/ | test-cell table, layout drivers of the test cells and the gain cell, schematic generators and generated schematics |
+| cells/ | test-cell table, layout drivers of the test cells, the gain cell and the cascoded variant, schematic generators and generated schematics |
 | sizing/ | sizing targets and code, and the device tables it generates for the gain cell and the cascoded variant |
-| benches/ | ngspice testbenches (op, ac, gm, noise, offset, cmrr, icmr, cosim, decoder), the servo, code pins and balance check they share, the XSPICE code register, and in benches/gain_cell_cascode/ the copies for the cascoded variant that benches/cell_benches.tcl writes |
+| benches/ | ngspice testbenches (op, ac, gm, noise, offset, cmrr, icmr, cosim, decoder), the saturation command of the cascoded variant, the servo, code pins and balance check they share, the XSPICE code register, and in benches/gain_cell_cascode/ the copies for the cascoded variant that benches/cell_benches.tcl writes |
 | rtl/ | the code register in Verilog and its Icarus testbench |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
 | checks/ | the project's own checks: the layout check of guard rings and dummies, the code register check, the symbol check and the model check |
@@ -100,6 +102,6 @@ the XSPICE register clock the extracted cell through its eight codes.
 | lef/ | the LEF, written by `make lef` |
 | models/ | the behavioural model (Verilog-A and its ngspice subcircuit), the extracted figures it is fitted to, and its generator |
 | tests/ | unit tests, tests/cases/ (own inputs) and tests/faults/ (patches) |
-| doc/ | datasheet, cascoded variant, gain cell layout, code register, primitive reference, sizing method, layout check and design review; doc/figures/ holds the layout picture and its renderer |
+| doc/ | datasheet, cascoded variant with its layout, gain cell layout, code register, primitive reference, sizing method, layout check and design review; doc/figures/ holds the layout pictures and their renderer |
 
 Layouts, extraction output and logs are written under build/ and never committed.
