@@ -49,10 +49,10 @@ build/gds/gain_cell.gds: $(LIB) sizing/device_table.txt cells/gain_cell_layout.t
 	GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_layout.tcl > build/log/gain_cell.log 2>&1 || (tail -20 build/log/gain_cell.log; exit 1)
 	@test -s $@
 
-build/gds/gain_cell_cascode.gds: $(LIB) sizing/cascode_device_table.txt cells/gain_cell_cascode_layout.tcl
+build/gds/gain_cell_cascode.gds: $(LIB) sizing/cascode_device_table.txt cells/gain_cell_layout.tcl
 	@mkdir -p build/gds build/log
 	@rm -f $@
-	GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_cascode_layout.tcl > build/log/gain_cell_cascode.log 2>&1 || (tail -20 build/log/gain_cell_cascode.log; exit 1)
+	DRAW=gain_cell_cascode GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) cells/gain_cell_layout.tcl > build/log/gain_cell_cascode.log 2>&1 || (tail -20 build/log/gain_cell_cascode.log; exit 1)
 	@test -s $@
 
 $(TABLE_GDS): build/gds/gain_cell_%.gds: tests/cases/gain_cell_table_%.txt $(LIB) cells/gain_cell_layout.tcl

@@ -14,15 +14,8 @@ proc fail {message} {
 
 source [file join $root cells table_name.tcl]
 
-# name, model and whether its count is fingers in parallel or units in series
-set expected {
-    M1 nfet_01v8 M2 nfet_01v8 MB nfet_01v8 MT nfet_01v8
-    MP1 pfet_01v8 MP2 pfet_01v8 MC1 pfet_01v8 MC2 pfet_01v8
-    MN1 nfet_01v8 MN2 nfet_01v8 MN1C nfet_01v8 MN2C nfet_01v8
-    MBP nfet_01v8 MPB pfet_01v8 MPN pfet_01v8 MNB nfet_01v8
-    MS1 nfet_01v8 MS2 nfet_01v8 MS3 nfet_01v8 MS4 nfet_01v8 MS5 nfet_01v8 MS6 nfet_01v8 MS7 nfet_01v8
-    MDN nfet_01v8 MDP pfet_01v8
-}
+# every device with its model, as the layout reads them
+set expected $filpair::cascode_models
 
 proc size {w l} {
     return "w=[filpair::um [filpair::grid_units $w]] l=[filpair::um [filpair::grid_units $l]]"

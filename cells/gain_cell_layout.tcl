@@ -7,15 +7,23 @@ if {![info exists env(GDS)]} {
     exit 1
 }
 set gds $env(GDS)
-set table [expr {[info exists env(TABLE)] ? $env(TABLE) : [file join $root sizing device_table.txt]}]
-set cell [expr {[info exists env(CELL)] ? $env(CELL) : "gain_cell"}]
+
+# the gain cell, or with DRAW=gain_cell_cascode the cascoded variant, each from its own table
+set draw [expr {[info exists env(DRAW)] ? $env(DRAW) : "gain_cell"}]
+set tables {gain_cell device_table.txt gain_cell_cascode cascode_device_table.txt}
+if {![dict exists $tables $draw]} {
+    puts stderr "gain_cell_layout: DRAW must be gain_cell or gain_cell_cascode, got \"$draw\""
+    exit 1
+}
+set table [expr {[info exists env(TABLE)] ? $env(TABLE) : [file join $root sizing [dict get $tables $draw]]}]
+set cell [expr {[info exists env(CELL)] ? $env(CELL) : $draw}]
 
 # draw, label and write
 units internal
 snap internal
 cellname rename (UNNAMED) $cell
 load $cell
-if {[catch {filpair::gain_cell -table $table} drawn]} {
+if {[catch {filpair::$draw -table $table} drawn]} {
     puts stderr "gain_cell_layout: $drawn"
     exit 1
 }

@@ -156,10 +156,11 @@ Layout
 The cell is drawn flat in one Magic cell by ``filpair::gain_cell_cascode``
 (lib/filpair/gain_cell_cascode.tcl) from the library's primitives, with every width, length and
 finger count read from sizing/cascode_device_table.txt, the table from which the schematic is
-generated. ``make build/gds/gain_cell_cascode.gds`` runs cells/gain_cell_cascode_layout.tcl in
-Magic and writes the GDS. The table's ties are checked before anything is drawn (M2 as M1, MP2
-as MP1, MC2 as MC1, MN2 as MN1 and MN2C as MN1C in size and fingers, MB at MT's size, every
-shunt unit at MS1's size, and one gate length in the decoder), and a size outside a primitive's
+generated. ``make build/gds/gain_cell_cascode.gds`` runs the gain cell's script
+cells/gain_cell_layout.tcl in Magic with DRAW=gain_cell_cascode and writes the GDS. The
+table's roles, models and ties are checked before anything is drawn (M2 as M1, MP2 as MP1, MC2
+as MC1, MN2 as MN1 and MN2C as MN1C in size and fingers, MB at MT's size, every shunt unit at
+MS1's size, and one gate length in the decoder), and a size outside a primitive's
 range is refused by that primitive with the parameter named.
 
 To draw every matched pair in a common-centroid order with runs that start and end on the

@@ -7,10 +7,9 @@ sizing/device_table.txt, the table from which cells/gain_cell.spice is generated
 and the schematic cannot disagree on a size without the table itself changing.
 
 ``make build/gds/gain_cell.gds`` runs cells/gain_cell_layout.tcl in Magic and writes the GDS.
-The cascoded variant is drawn the same way by ``filpair::gain_cell_cascode``, and its layout is
-described in doc/cascode.rst.
 ``make`` builds it with the test cells. The variables TABLE and CELL of cells/gain_cell_layout.tcl
-draw another table under another cell name.
+draw another table under another cell name, and DRAW=gain_cell_cascode draws the cascoded
+variant by ``filpair::gain_cell_cascode`` instead (doc/cascode.rst).
 
 .. image:: figures/gain_cell_layout.png
    :width: 100%

@@ -356,8 +356,8 @@ proc build {path} {
     set errors [file join $out stderr.txt]
     file delete -force $gds $errors
     set status 0
-    if {[catch {exec env GDS=$gds TABLE=$path magic -dnull -noconsole -rcfile $magicrc \
-            [file join $root cells gain_cell_cascode_layout.tcl] < /dev/null > /dev/null 2> $errors} message options]} {
+    if {[catch {exec env DRAW=gain_cell_cascode GDS=$gds TABLE=$path magic -dnull -noconsole -rcfile $magicrc \
+            [file join $root cells gain_cell_layout.tcl] < /dev/null > /dev/null 2> $errors} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return "magic did not run: $message"
@@ -373,7 +373,7 @@ test cascode-cell-build {the committed table, built in Magic} -body {
 } -result {0 {} 1}
 test cascode-cell-build-missing {MN2C left out, built in Magic} -body {
     build $no_cascode
-} -result [list 1 "gain_cell_cascode_layout: $no_cascode: device MN2C is missing" 0]
+} -result [list 1 "gain_cell_layout: $no_cascode: device MN2C is missing" 0]
 
 cleanupTests
 file delete -force $out

@@ -142,8 +142,13 @@ proc filpair::check_device_table {path devices} {
         }
     }
 
-    # rows drawn together
-    foreach {name other fields why} $device_ties {
+    check_ties $path $devices $device_ties
+    return $devices
+}
+
+# rows drawn together, each tie as name, the device it follows, the fields shared and why
+proc filpair::check_ties {path devices ties} {
+    foreach {name other fields why} $ties {
         set device [dict get $devices $name]
         set reference [dict get $devices $other]
         foreach field $fields {
@@ -155,5 +160,4 @@ proc filpair::check_device_table {path devices} {
             }
         }
     }
-    return $devices
 }

@@ -65,16 +65,7 @@ proc filpair::cascode_sizes {path devices} {
             error "$path:[lindex $device 5]: name $name is no device of the cascoded gain cell"
         }
     }
-    foreach {name other fields why} $cascode_ties {
-        set device [dict get $devices $name]
-        set reference [dict get $devices $other]
-        foreach field $fields {
-            set index [lsearch -exact {role model w l fingers} $field]
-            if {[lindex $device $index] != [lindex $reference $index]} {
-                error "$path:[lindex $device 5]: $name $field must equal that of $other on line [lindex $reference 5], because $why, got [lindex $device $index] against [lindex $reference $index]"
-            }
-        }
-    }
+    check_ties $path $devices $cascode_ties
     foreach {name count why} {MB 2 "the tail row holds the reference as one pair at its centre" MDN 1 "each gate is drawn one finger a device" MDP 1 "each gate is drawn one finger a device"} {
         lassign [dict get $devices $name] - - - - fingers line
         if {$fingers != $count} {
