@@ -177,7 +177,8 @@ layout-picture``).
 Floorplan
 ~~~~~~~~~
 
-Places are in um, with the cell's lower-left corner at the origin, for the committed table.
+Places are in um, with the cell's lower-left corner at the origin, in the drawing that ``make
+build/gds/gain_cell_cascode.gds`` makes from the committed table at commit f91d332.
 The stack of the pair, the sources, the cascodes and the mirror is centred on the cell's axis
 at x = 30.935 um, over the tail mirror's drain bus.
 
@@ -302,7 +303,8 @@ Faults
 
 Every fault is a patch in tests/faults/ that signoff applies to a copy of the project, which it
 then builds and judges. The faults drawn on the cell are judged on the extracted netlist, and
-the schematic is left as it is, so each of them also fails LVS.
+the schematic is left as it is, so each of them also fails LVS. The gains below are from the
+fault runs of ``signoff run signoff/filpair_cascode.toml`` at commit 9bcdbdf.
 
 ===================== ============================================ ===============================
 fault                 patch                                        caught by

@@ -24,7 +24,7 @@ cell, runs the check on the GDS of each, and fails if any of them fails. The cap
 (``mim_cap_*``) are left out, because they hold no transistor and the check would refuse them.
 ``make test`` runs it after the unit tests and before sign-off. The gain cell passes with 14
 rows, of which the pair's, the load's and the tail mirror's 5 are matched. The cascoded cell
-passes with 60 rows, of which 10 are matched (the pair's, the sources', the mirror's and the
+(``make check-layout`` at commit f91d332) passes with 60 rows, of which 10 are matched (the pair's, the sources', the mirror's and the
 tail mirror's rows and the three rows of shunt strings). Its many unmatched rows are the decoder's
 and the bias devices' single-transistor islands and the cascodes' islands, each with one device.
 

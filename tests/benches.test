@@ -203,11 +203,15 @@ test balance-figures-inputs {with balance_figures inputs 51 mV apart are printed
 # the worst balance over several operating points, on a made-up circuit whose out and x and
 # inputs are held by sources
 proc balance_worst {name outputs inputs} {
+    balance_worst_deck $name $outputs $inputs "vx x 0 0.9\nrx x port 1k"
+}
+
+proc balance_worst_deck {name outputs inputs inside {mode "set balance_figures"}} {
     global root work
     set deck "made-up circuit for the worst balance\n"
-    append deck ".subckt dut port\nvx x 0 0.9\nrx x port 1k\n.ends\nxdut port dut\n"
+    append deck ".subckt dut port\n$inside\n.ends\nxdut port dut\n"
     append deck ".param vo=0.9 vn=0.85\nvout out 0 {vo}\nvinp inp 0 0.85\nvinn inn 0 {vn}\n"
-    append deck ".control\nset balance_figures\nset where = \"case:\"\n"
+    append deck ".control\n$mode\nset where = \"case:\"\n"
     foreach output $outputs input $inputs {
         append deck "alterparam vo = [expr {0.9 + $output * 1e-3}]\nalterparam vn = [expr {0.85 + $input * 1e-3}]\nreset\nop\n"
         append deck "source [file join $root benches balance_check.ctl]\n"
@@ -232,6 +236,12 @@ test balance-worst-middle {the largest offsets in the middle of three operating 
 test balance-worst-first {the largest offsets first} -body {
     balance_worst worst_first {1.2 0.5 0.3} {60 10 20}
 } -result {1.20 60.00}
+test balance-worst-no-x {a cell without the inner net x voids the run rather than printing a balance} -body {
+    balance_worst_deck worst_no_x {0.3} {10} "vx xx 0 0.9\nrx xx port 1k"
+} -result {ngspice failed}
+test balance-stop-no-x {without balance_figures a cell without the inner net x stops the run too} -body {
+    balance_worst_deck stop_no_x {0.3} {10} "vx xx 0 0.9\nrx xx port 1k" ""
+} -result {ngspice failed}
 test balance-worst-last {the largest offsets last, each figure at another point} -body {
     balance_worst worst_last {0.3 0.5 -1.2} {60 10 20}
 } -result {1.20 60.00}
