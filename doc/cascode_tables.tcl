@@ -195,6 +195,9 @@ if {$schematic_run} {
     append text "``signoff sim $config BENCH --schematic``, run for the benches\n"
     append text "[series [lsort -unique [dict values $benches]]].\n\n"
 }
+append text "These rows are simulated without mismatch, so the cmrr figures are those of a matched cell.\n"
+append text "A die rejects less, because the mismatch of the pair and the mirror turns part of the common\n"
+append text "mode into a differential signal.\n\n"
 append text [table [header {row unit} $corners] $cells] \n\n
 
 # offset at tt

@@ -275,11 +275,12 @@ pole, fitted so that the unity-gain frequency at the top code matches with the 1
 drive saturates at the tail current, the output is clamped at the rails, and the supply draws
 the cell's current without the bias reference. The input-referred noise has a white part and a
 1/f part, fitted to the densities at 1 kHz and 1 MHz at the top code, and is applied at every
-code. Outside the input common-mode limits the transconductance falls, and at each limit the
-gain is 1 dB down, as in the icmr bench. The ibias pin is a diode to vss that settles at the
-extracted pin voltage with the 10 uA reference, and the currents follow the bias current
-(the tail and the output conductance in proportion, the transconductance as its square root).
-The code bits switch at half the supply.
+code. Outside the input common-mode limits the transconductance falls, and at each limit it is
+1 dB down, as in the icmr bench. The output conductance does not follow the common mode, so
+below 0.85 V the model's DC gain falls where the cell's rises. The ibias pin is a diode to vss
+that settles at the extracted pin voltage with the 10 uA reference, and the currents follow the
+bias current (the tail and the output conductance in proportion, the transconductance as its
+square root). The code bits switch at half the supply.
 
 The parameters are written by models/gain_cell_model.tcl in two steps. ``make model-figures``
 reads the extracted cell's tt figures from the sign-off run (the op, ac, gm, noise and icmr

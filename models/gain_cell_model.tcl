@@ -18,7 +18,7 @@ namespace eval model {
     }
     variable conditions {vdd_v cload_pf temp_c iref_ua}
 
-    # logistic value at a common-mode limit, where the gain is 1 dB down
+    # logistic value at a common-mode limit, where the transconductance is 1 dB down
     variable edge_offset [expr {log(pow(10, -1 / 20.0) / (1 - pow(10, -1 / 20.0)))}]
 }
 
@@ -233,7 +233,7 @@ proc model::verilog_a {parameters source} {
         "input-referred noise, white in nV/rtHz and 1/f at 1 Hz in uV/rtHz" {vn_white_nv vn_flicker_1hz_uv}
         "supply current without the bias reference, bias current and its pin voltage" {idd_cell_ua ibias_ua vbias_v}
         "output level at balance, below vdd" {vout_drop_v}
-        "input common-mode limits, where the gain is 1 dB down" {vcm_min_v vcm_max_v}
+        "input common-mode limits, where the transconductance is 1 dB down" {vcm_min_v vcm_max_v}
     } {
         lappend declarations "    // $group"
         foreach name $names {
